@@ -1,0 +1,543 @@
+#!/usr/bin/env python3
+"""Channel benches: bpf_channel in its bench, run by ngspice at the corner that signoff sets."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure, trim  # noqa: E402
+
+TARGET_HZ = 954.0
+IREF = 5e-9
+VCM = 0.75
+SOURCE_OHMS = 100e3
+LOAD_FARADS = 2e-12
+
+# Lines of an ngspice log that void its results
+NGSPICE_FAULT = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"unable to open|undefined parameter|could not find|singular matrix|too (few|many) parameters",
+    re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """What signoff tells a command bench through its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.name = environ.get("SIGNOFF_CORNER", "")
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff's corner is not in the environment: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.runs = 0
+
+
+def code_levels(code, qcode, vdd):
+    """Source values for the frequency and Q code pins, CMOS levels."""
+    if not 0 <= code <= 31 or not 0 <= qcode <= 3:
+        raise BenchError(f"no such code {code} or Q code {qcode}")
+    bits = trim.code_bits(code)
+    levels = {name: vdd * bits[name] for name in ("f4", "f3", "f2", "f1", "f0")}
+    levels["q1"] = vdd * (qcode >> 1 & 1)
+    levels["q0"] = vdd * (qcode & 1)
+    return levels
+
+
+def alter_codes(code, qcode, vdd):
+    """.control lines that move the code pins."""
+    return [f"alter v{name} dc = {level:.4f}" for name, level in code_levels(code, qcode, vdd).items()]
+
+
+def channel_deck(corner, title, code, qcode, stimulus="dc 0.75 ac 1", body="", ramp=None):
+    """A deck of the whole channel: 100 kOhm sources on in and vcm, 2 pF on out, code pins at CMOS levels."""
+    levels = code_levels(code, qcode, corner.vdd)
+    if ramp is None:
+        supply = f"Vdd vdd 0 dc {corner.vdd}"
+        reference = f"Iref vdd iref dc {IREF}"
+        common = f"Vcm cmsrc 0 dc {VCM}"
+        pins = [f"V{name} {name} 0 dc {level:.4f}" for name, level in levels.items()]
+    else:
+        # power-up: supply, reference, common mode and high code pins all rise together
+        def pwl(value):
+            return f"pwl(0 0 {ramp} {value})"
+        supply = f"Vdd vdd 0 {pwl(corner.vdd)}"
+        reference = f"Iref vdd iref {pwl(IREF)}"
+        common = f"Vcm cmsrc 0 {pwl(VCM)}"
+        pins = [f"V{name} {name} 0 {pwl(level) if level else 'dc 0'}" for name, level in levels.items()]
+    lines = [
+        f"* {title} at {corner.name}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT}/cells/bpf_channel.spice"',
+        supply,
+        reference,
+        f"Vin src 0 {stimulus}",
+        f"Rin src in {SOURCE_OHMS:g}",
+        common,
+        f"Rcm cmsrc vcm {SOURCE_OHMS:g}",
+        *pins,
+        "Xch in vcm out iref f4 f3 f2 f1 f0 q1 q0 vdd 0 bpf_channel",
+        f"Cload out 0 {LOAD_FARADS:g}",
+        body,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, name, deck):
+    """Run one deck in the run folder; any ngspice fault stops the bench."""
+    corner.runs += 1
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran out of time on {path}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    faults = NGSPICE_FAULT.findall(text)
+    if done.returncode != 0 or faults:
+        first = next((line for line in text.splitlines() if NGSPICE_FAULT.search(line)), f"exit {done.returncode}")
+        raise BenchError(f"ngspice failed in {path.name}: {first.strip()}")
+    return text
+
+
+def wrdata_file(corner, name):
+    path = corner.folder / name
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    return path
+
+
+# AC responses
+
+AC_SWEEP = "ac dec 200 50 20k"
+
+
+def ac_responses(corner, title, runs):
+    """One deck, one AC sweep of out against the source for each (code, qcode) in runs."""
+    first_code, first_q = runs[0]
+    control = [".control"]
+    for index, (code, qcode) in enumerate(runs):
+        control += alter_codes(code, qcode, corner.vdd)
+        control += [AC_SWEEP, f"wrdata ac{index}.txt v(out)"]
+    control += [".endc"]
+    simulate(corner, title, channel_deck(corner, title, first_code, first_q, body="\n".join(control)))
+    responses = []
+    for index in range(len(runs)):
+        freq, h = measure.read_wrdata(wrdata_file(corner, f"ac{index}.txt"), complex=True)
+        responses.append((freq, h))
+    return responses
+
+
+def centre(corner, title, code, qcode=2):
+    (freq, h), = ac_responses(corner, title, [(code, qcode)])
+    return measure.peak(freq, h)[0]
+
+
+def trimmed_code(corner):
+    """The trim procedure: one reading at code 16, Q code 2, then the table."""
+    f16 = centre(corner, "trim16", 16)
+    code = trim.pick_code(f16, trim.load_table())
+    print(f"f16_hz = {f16:.3f}")
+    print(f"code = {code}")
+    return code
+
+
+# Benches
+
+def bench_codes(corner):
+    responses = ac_responses(corner, "codes", [(code, 2) for code in range(32)])
+    for code, (freq, h) in enumerate(responses):
+        print(f"f0_k{code:02d} = {measure.peak(freq, h)[0]:.4f}")
+
+
+def bench_trim(corner):
+    code = trimmed_code(corner)
+    print(f"f0_hz = {centre(corner, 'trimmed', code):.3f}")
+
+
+def bench_reach(corner):
+    (f_low, h_low), (f_high, h_high) = ac_responses(corner, "reach", [(0, 2), (31, 2)])
+    print(f"f0_lowest_hz = {measure.peak(f_low, h_low)[0]:.3f}")
+    print(f"f0_highest_hz = {measure.peak(f_high, h_high)[0]:.3f}")
+
+
+def bench_q(corner):
+    code = trimmed_code(corner)
+    responses = ac_responses(corner, "q", [(code, qcode) for qcode in range(4)])
+    values = [measure.bandwidth_q(freq, h) for freq, h in responses]
+    for qcode, result in enumerate(values):
+        print(f"q_code{qcode} = {result[3]:.4f}")
+        print(f"f0_q{qcode}_hz = {result[0]:.3f}")
+    print(f"q_lowest = {values[0][3]:.4f}")
+    print(f"q_highest = {values[3][3]:.4f}")
+
+
+def bench_noise(corner):
+    code = trimmed_code(corner)
+    body = "\n".join([
+        ".control",
+        AC_SWEEP,
+        "wrdata gain.txt v(out)",
+        "noise v(out) Vin dec 100 300 3k",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+    ])
+    simulate(corner, "noise", channel_deck(corner, "noise", code, 2, body=body))
+    freq, h = measure.read_wrdata(wrdata_file(corner, "gain.txt"), complex=True)
+    f0, gain = measure.peak(freq, h)[:2]
+    nfreq, density = measure.read_wrdata(wrdata_file(corner, "noise.txt"))
+    vin = measure.noise_vin(nfreq, density, gain)
+    print(f"gain_f0 = {gain:.4f}")
+    print(f"vin_uvrms = {vin * 1e6:.2f}")
+
+
+def bench_thd(corner):
+    code = trimmed_code(corner)
+    f0 = centre(corner, "thd_f0", code, 0)
+    periods, settle = 12, 8
+    stop = (periods + settle) / f0
+    step = 1 / (f0 * 400)
+    body = "\n".join([
+        ".control",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "wrdata thd.txt v(out)",
+        ".endc",
+    ])
+    stimulus = f"dc 0.75 sin(0.75 0.025 {f0:.4f})"
+    simulate(corner, "thd", channel_deck(corner, "thd", code, 0, stimulus=stimulus, body=body))
+    time, vout = measure.read_wrdata(wrdata_file(corner, "thd.txt"))
+    keep = time >= settle / f0
+    print(f"f0_q0_hz = {f0:.3f}")
+    print(f"thd_pct = {measure.thd(time[keep], vout[keep], f0):.4f}")
+
+
+def bench_power(corner):
+    code = trimmed_code(corner)
+    stop, start = 40e-3, 20e-3
+    body = "\n".join([
+        ".control",
+        f"tran 20u {stop} 0 20u",
+        "wrdata supply.txt i(Vdd)",
+        ".endc",
+    ])
+    simulate(corner, "power", channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body))
+    time, current = measure.read_wrdata(wrdata_file(corner, "supply.txt"))
+    keep = time >= start
+    if keep.sum() < 10:
+        raise BenchError("too few points in the averaging window")
+    # ngspice counts a source's current into its positive node, so the supply's own is negative
+    drawn = -np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    if not drawn > 0:
+        raise BenchError(f"the supply delivers no current ({drawn:g} A)")
+    print(f"idd_na = {drawn * 1e9:.3f}")
+    print(f"power_nw = {drawn * corner.vdd * 1e9:.3f}")
+
+
+def bench_function(corner):
+    """Three tones, f0/8, f0 and 8 f0 at code 16 and Q code 2; how far the side tones are rejected."""
+    low, high = TARGET_HZ / 8, TARGET_HZ * 8
+    amplitude = 0.010
+    window = 2 / low
+    settle = 10e-3
+    step = 1 / (high * 40)
+    stimulus = (f"dc 0.75 sin(0.75 {amplitude} {TARGET_HZ})")
+    # the side tones ride in series sources on the same 100 kOhm input
+    body = "\n".join([
+        f"Vlow src2 src sin(0 {amplitude} {low})",
+        f"Vhigh src3 src2 sin(0 {amplitude} {high})",
+        ".control",
+        f"tran {step:.4g} {settle + window:.6g} 0 {step:.4g}",
+        "wrdata function.txt v(out)",
+        ".endc",
+    ])
+    deck = channel_deck(corner, "function", 16, 2, stimulus=stimulus, body=body)
+    deck = deck.replace(f"Rin src in {SOURCE_OHMS:g}", f"Rin src3 in {SOURCE_OHMS:g}")
+    simulate(corner, "function", deck)
+    time, vout = measure.read_wrdata(wrdata_file(corner, "function.txt"))
+    keep = time >= settle
+    gains = [measure.tone_amplitude(time[keep], vout[keep], tone) / amplitude for tone in (low, TARGET_HZ, high)]
+    print(f"gain_low = {gains[0]:.4f}")
+    print(f"gain_f0 = {gains[1]:.4f}")
+    print(f"gain_high = {gains[2]:.4f}")
+    print(f"select_db = {measure.select_db(gains[1], gains[0], gains[2]):.3f}")
+
+
+
+# Vertical PNPs at the input pairs
+
+PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+PNP_EMITTER_UM2 = 0.68 * 0.68
+
+
+def subcircuits(text):
+    """The .subckt blocks of a netlist: name -> (ports, element lines), continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+        ports = [word for word in match[2].split() if "=" not in word]
+        lines = [line.strip() for line in match[3].split("\n") if line.strip() and line.strip()[0] not in "*."]
+        found[match[1].lower()] = (ports, lines)
+    return found
+
+
+def _parameter(words, key):
+    for word in words:
+        if word.lower().startswith(key + "="):
+            return word.split("=", 1)[1].strip("'{}")
+    return None
+
+
+def input_pair_sources(netlist_text, channel_text):
+    """Each bulk-driven input device of the core as (emitter node, well node, source area in um2), named from the
+    top of the bench, where the channel is instance Xch. A node that the simulated core does not have is an error,
+    because ngspice would make a new floating node of it and the PNP would steal nothing."""
+    cells = subcircuits(netlist_text) | subcircuits(channel_text)
+    for needed in ("ota_bd", "bpf_core", "bpf_channel"):
+        if needed not in cells:
+            raise BenchError(f"no subcircuit {needed} in the simulated netlist, so the PNPs have no place")
+    ota_ports, ota_lines = cells["ota_bd"]
+    pair = {}
+    for line in ota_lines:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and len(nodes) >= 5 and "pfet" in nodes[4].lower() and nodes[3] in ("inp", "inn"):
+            if nodes[2] in ota_ports:
+                raise BenchError(f"the {nodes[3]} device of ota_bd has its source on a port")
+            area = _parameter(words, "as")
+            if area is None:
+                raise BenchError(f"the {nodes[3]} device of ota_bd has no source area")
+            pair[nodes[3]] = (nodes[2], float(area))
+    if sorted(pair) != ["inn", "inp"]:
+        raise BenchError("ota_bd has no bulk-driven pair on inp and inn")
+    channel_ports, channel_lines = cells["bpf_channel"]
+    core_line = next((line.split() for line in channel_lines if line.split()[-1].lower() == "bpf_core"), None)
+    core_ports, core_lines = cells["bpf_core"]
+    if core_line is None:
+        raise BenchError("bpf_channel has no bpf_core")
+
+    def in_channel(net):
+        return net if net in channel_ports else f"xch.{net}"
+
+    core_nets = dict(zip(core_ports, core_line[1:-1]))
+    found = []
+    for line in core_lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[-1].lower() != "ota_bd":
+            continue
+        nets = dict(zip(ota_ports, words[1:-1]))
+        for side, (source, area) in sorted(pair.items()):
+            well = nets[side]
+            well = in_channel(core_nets[well]) if well in core_nets else f"xch.{core_line[0]}.{well}"
+            found.append((f"xch.{core_line[0]}.{words[0]}.{source}", well, area))
+    if len(found) != 8:
+        raise BenchError(f"expected four OTAs with two input devices each in bpf_core, found {len(found) // 2}")
+    return found
+
+
+def pnp_lines(corner, collector="0"):
+    """Bench-only vertical PNPs: emitter at each input device's source, base at its well, collector at vss."""
+    channel_text = (ROOT / "cells" / "bpf_channel.spice").read_text()
+    lines = []
+    for index, (emitter, well, area) in enumerate(input_pair_sources(corner.netlist.read_text(), channel_text)):
+        lines.append(f"Xpnp{index} {collector} {well} {emitter} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
+    return "\n".join(lines)
+
+
+def bench_startup(corner):
+    """Power-up from 0 V with no signal, PNPs attached, at Q code 3: when out, bp and lp have settled, and where."""
+    ramp, stop = 100e-6, 30e-3
+    body = "\n".join([
+        pnp_lines(corner),
+        ".control",
+        f"tran 10u {stop} 0 10u uic",
+        "wrdata startup.txt v(out) v(xch.bp) v(xch.lp) v(vcm)",
+        ".endc",
+    ])
+    deck = channel_deck(corner, "startup", 16, 3, stimulus=f"pwl(0 0 {ramp} {VCM})", body=body, ramp=ramp)
+    simulate(corner, "startup", deck)
+    time, out, bp, lp, vcm = measure.read_wrdata(wrdata_file(corner, "startup.txt"))
+    settles = [measure.settle_time(time, trace, tolerance=0.005) for trace in (out, bp, lp)]
+    tail = time >= time[-1] * 0.95
+    print(f"bp_offset_mv = {(bp[tail].mean() - vcm[tail].mean()) * 1e3:.2f}")
+    print(f"lp_offset_mv = {(lp[tail].mean() - vcm[tail].mean()) * 1e3:.2f}")
+    print(f"out_v = {out[tail].mean():.4f}")
+    print(f"settle_ms = {max(settles) * 1e3:.3f}")
+
+
+def ota_definition(corner):
+    """ota_bd for bench replicas: from the simulated netlist, or from its schematic once the core is flattened."""
+    if "ota_bd" in subcircuits(corner.netlist.read_text()):
+        return ""
+    return f'.include "{ROOT}/cells/ota_bd.spice"'
+
+
+def bench_stability(corner):
+    """The Q-setting loop of OTA3 in the channel, and ota_bd in unity feedback on Cbp at codes 0 and 31.
+
+    OTA3's loop cannot be cut inside the core, so we take it from two AC runs: the admittance at bp of the whole
+    channel, Y = Yopen + Gm3, and Gm3 of a replica of OTA3 on the channel's own bias lines, its output held at the
+    DC level of bp. Then T = Gm3 / (Y - Gm3)."""
+    node_farads = 5.3e-12
+    body = "\n".join([
+        ota_definition(corner),
+        "Iinj 0 xch.bp dc 0 ac 1",
+        "Vrin rin 0 dc 0.75 ac 0",
+        "Vrout rout 0 dc 0.75",
+        "Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
+        # unity-feedback replica: the inductor closes the loop at DC, the capacitor feeds the test signal
+        "Xunity vcm fb uout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
+        f"Cunity uout 0 {node_farads:g}",
+        "Lbreak uout fb 1e9",
+        "Cbreak fb fbac 1",
+        "Vfb fbac 0 dc 0 ac 0",
+        ".control",
+        "op",
+        "let vbp = v(xch.bp)",
+        "alter vrin dc = $&vbp",
+        "alter vrout dc = $&vbp",
+        "ac dec 100 50 1meg",
+        "wrdata ybp.txt v(xch.bp)",
+        "alter iinj acmag = 0",
+        "alter vrin acmag = 1",
+        "ac dec 100 50 1meg",
+        "wrdata gm3.txt i(vrout)",
+        "alter vrin acmag = 0",
+        "alter vfb acmag = 1",
+        *alter_codes(0, 2, corner.vdd),
+        "ac dec 100 50 1meg",
+        "wrdata unity0.txt v(uout) v(fb)",
+        *alter_codes(31, 2, corner.vdd),
+        "ac dec 100 50 1meg",
+        "wrdata unity31.txt v(uout) v(fb)",
+        ".endc",
+    ])
+    simulate(corner, "stability", channel_deck(corner, "stability", 16, 2, stimulus="dc 0.75 ac 0", body=body))
+    freq, vbp = measure.read_wrdata(wrdata_file(corner, "ybp.txt"), complex=True)
+    freq_gm, iout = measure.read_wrdata(wrdata_file(corner, "gm3.txt"), complex=True)
+    if len(freq) != len(freq_gm) or not np.allclose(freq, freq_gm):
+        raise BenchError("the two AC sweeps of the stability bench differ")
+    gm3 = -iout
+    loop = gm3 / (1 / vbp - gm3)
+    margins = {"ota3": measure.falling_crossing_phase_margin(freq, loop)}
+    for code in (0, 31):
+        freq_unity, out, fed = measure.read_wrdata(wrdata_file(corner, f"unity{code}.txt"), complex=True)
+        margins[f"unity_k{code:02d}"] = measure.falling_crossing_phase_margin(freq_unity, -out / fed)
+    for name, margin in margins.items():
+        print(f"pm_{name}_deg = {margin:.2f}")
+    print(f"phase_margin_deg = {min(margins.values()):.2f}")
+
+
+def bench_junction(corner):
+    """Leak of the input pair to the well and the substrate at code 31, with the wells at the signal peak.
+
+    A replica of ota_bd sits on the channel's bias lines with its wells on sources, so the well current is read
+    directly, and the PNPs' collectors return through an ammeter. The tail is read from a copy of the tail stack."""
+    peak = 0.025
+    body = "\n".join([
+        ota_definition(corner),
+        "Vwp wp 0 dc 0.75",
+        "Vwn wn 0 dc 0.75",
+        "Vjout jout 0 dc 0.75",
+        "Xjun wp wn jout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
+        "Xtail tcas xch.vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "Xtcas tdrain xch.vcasp tcas vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "Vtail tdrain 0 dc 0.8",
+        "{pnps}",
+        ".control",
+    ])
+    replica_pnps = junction_pnps(corner)
+    body = body.replace("{pnps}", replica_pnps)
+    lines = []
+    for index, (plus, minus) in enumerate(((peak, 0), (-peak, 0), (0, peak), (0, -peak))):
+        lines += [f"alter vwp dc = {0.75 + plus}", f"alter vwn dc = {0.75 + minus}", "op",
+                  f"print i(vwp) i(vwn) i(vsubp) i(vsubn) i(vtail) > junction{index}.txt"]
+    body += "\n" + "\n".join(lines + [".endc"])
+    simulate(corner, "junction", channel_deck(corner, "junction", 31, 0, stimulus="dc 0.75", body=body))
+    worst = None
+    for index in range(4):
+        values = _printed_values(wrdata_file(corner, f"junction{index}.txt"))
+        tail = values["i(vtail)"]
+        if not tail > 0:
+            raise BenchError(f"the tail copy carries no current ({tail:g} A)")
+        # the well source sinks what the well and the PNP base draw, the collector ammeter what the substrate takes
+        for side in ("p", "n"):
+            leak = (values[f"i(vw{side})"] + values[f"i(vsub{side})"]) / tail
+            worst = leak if worst is None else max(worst, leak)
+    print(f"itail_na = {tail * 1e9:.3f}")
+    print(f"leak_pct = {worst * 100:.4f}")
+
+
+def junction_pnps(corner):
+    """PNPs at the replica's input devices, collectors through their own ammeters."""
+    ota_ports, ota_lines = subcircuits(corner.netlist.read_text() + "\n" + (
+        (ROOT / "cells" / "ota_bd.spice").read_text() if ota_definition(corner) else ""))["ota_bd"]
+    lines = ["Vsubp subp 0 dc 0", "Vsubn subn 0 dc 0"]
+    found = 0
+    for line in ota_lines:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and len(nodes) >= 5 and "pfet" in nodes[4].lower() and nodes[3] in ("inp", "inn"):
+            side = nodes[3][-1]
+            well = "wp" if side == "p" else "wn"
+            area = float(_parameter(words, "as"))
+            lines.append(f"Xjpnp{side} sub{side} {well} xjun.{nodes[2]} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
+            found += 1
+    if found != 2:
+        raise BenchError("ota_bd has no bulk-driven pair on inp and inn")
+    return "\n".join(lines)
+
+
+def _printed_values(path):
+    """name = value lines that ngspice's print writes for scalars."""
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    if not values:
+        raise BenchError(f"nothing printed in {path}")
+    return values
+
+BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        BENCHES[args.bench](corner)
+    except (BenchError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

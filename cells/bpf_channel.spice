@@ -1,0 +1,13 @@
+* bpf_channel: one band-pass channel at 954 Hz
+.include wire_loads.spice
+
+.subckt bpf_channel in vcm out iref f4 f3 f2 f1 f0 q1 q0 vdd vss
+xbias iref vnref vcasn vcasp vbuf vdd vss bias_tree
+xfdac vnref vcasn vcasp f4 f3 f2 f1 f0 vtail vbn vdd vss fdac
+xqdac vtail vcasp vcasn q1 q0 vtailq vdd vss qdac
+xcore in vcm bp lp vtail vtailq vcasp vbn vcasn vdd vss bpf_core
+xbuf bp out vbuf vdd vss sf_buf
+
+* wiring estimate, dropped for an extracted core
+xwires bp lp out vtail vtailq vbn vcasn vcasp vbuf vss wire_loads
+.ends bpf_channel

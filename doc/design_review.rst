@@ -1,0 +1,102 @@
+Design review of the channel
+============================
+
+The plan was reviewed before any circuit was drawn up. Each finding below was worked as a concrete
+failing case against the plan and the kit. The table keeps the case, its severity, what was done about it
+and the row, bench or test that now covers it. Rows named as ``channel:ROW`` are rows of
+``signoff/channel.toml`` (the locked ones come from ``signoff/channel.limits.toml``), and benches are those
+of the same file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A frequency DAC built as a sum of binary legs steps 6.7 % from code 15 to code 16 and spans only
+       2.01, so code 31 at fast_hot_lowvdd_caphigh sits near 950 Hz.
+     - Serious
+     - fdac is a multiplying DAC: a fine stage (unit, s, 2s, 4s) feeds a coarse mirror of 1, G, G^2 or G^3
+       selected by f4 f3.
+     - ``channel:dac_step_max``, ``channel:dac_monotonic`` and their mismatch rows (bench ``dac``),
+       ``channel:f0_untrimmed_high`` (bench ``reach``)
+   * - R2
+     - Summed Q legs cannot give 1, 2/3, 1/2 and 1/3. Legs fitted to three codes give Q = 6 or no code near 2.
+     - Serious
+     - qdac multiplies two switched factors: q0 drops a 1/3 leg from 2/3 + 1/3, q1 halves the mirror.
+     - Bench ``q`` prints Q at all four codes, ``channel:q_low``, ``channel:q_high``, bench ``qratio``
+   * - R3
+     - Wells and OTA outputs load bp more than lp. With 100 um2 pairs a model that uses the MIM value reads
+       f0 4.9 % high.
+     - Serious
+     - C1 is drawn smaller than C2 by the difference, the tail is set from the total node capacitance, and
+       the model is to read Cbp and Clp from a bench of bpf_core.
+     - Bench ``core`` prints cbp_pf and clp_pf; ``channel:f0_untrimmed_low``, ``channel:f0_untrimmed_high``;
+       ``channel:model_f0`` is pending until the model bench exists
+   * - R4
+     - Fold sinks of 2 um2 put 286 uVrms of flicker noise at the input, 320 uVrms in all.
+     - Serious
+     - Fold sinks of 30 um2, mirrors of about 30 um2, input pairs of 10 um2 or more.
+     - ``channel:noise`` (bench ``noise``)
+   * - R5
+     - An uncascoded NMOS mirror in qdac runs 11.5 % high at fast_hot, so Q code 3 gives 2.69.
+     - Serious
+     - Every ratio mirror in qdac and the diodes for vtail and vtailq are cascoded.
+     - ``channel:q_high`` at fast_hot and fast_hot_lowvdd_caphigh, bench ``qratio``
+   * - R6
+     - BSIM's source-to-bulk diode carries only the base current of the parasitic vertical PNP, so the
+       substrate loss and the start-up theft are missing from a plain simulation.
+     - Serious
+     - The startup and junction benches attach the kit's pnp_05v5 at each input device from the bench,
+       emitter on the pair's source, base on the well, area scaled to the source diffusion.
+     - ``channel:startup``, ``junction:junction_leak``, ``tests/test_channel_bench.py``
+   * - R7
+     - The locked corners reach 70 C only at ff, which has the most reverse bias. sf at 70 C is the worst.
+     - Serious
+     - ``signoff/junction.toml`` runs the junction bench at tt, ss, sf, ff and fs at 70 C and both supply
+       ends, with its own row.
+     - ``junction:junction_leak``
+   * - R8
+     - Devices placed with m share one mismatch draw, so a DAC leg of 8 x 100 um2 shows a ratio sigma of
+       1.26 % instead of 0.45 %.
+     - Serious
+     - Every kit device with m above 1 carries the same mult. Legs that must mismatch on their own are
+       separate instances.
+     - ``channel:f0_trimmed_mismatch``, ``channel:dac_step_max_mismatch``,
+       ``channel:dac_monotonic_mismatch``
+   * - R9
+     - Integrator excess phase raises Q by up to 14 % at Q = 3 and counts against the low Q code.
+     - Minor
+     - Charged against q_low together with the bp and lp skew.
+     - ``channel:q_low``
+   * - R10
+     - OTA3's loop gain crosses 0 dB twice. The rising crossing reads -90 degrees and would fail a good loop.
+     - Minor
+     - The bench takes the falling crossing, adds ota_bd in unity feedback on Cbp at codes 0 and 31, and
+       prints the smaller margin.
+     - ``channel:stability`` (bench ``stability``), the crossing tests in ``tests/test_measure.py``
+   * - R11
+     - Current and noise budgets were about 20 % low (kb near 0.22, OTA3's full fold current, two output
+       branches in each DAC).
+     - Minor
+     - Budgets redone: 107 nA and 145 uVrms thermal at typical.
+     - ``channel:power``, ``channel:noise``
+   * - S1
+     - At 70 C and Q code 3 mismatch can leave lp latched at 0 V after power-up while the output still
+       settles, because the PNP takes OTA4's whole tail.
+     - Serious
+     - The startup bench runs at Q code 3 with the PNPs and reports where bp and lp settle, and rows hold
+       both near the common mode, also across a mismatch run.
+     - ``channel:startup_lp``, ``channel:startup_bp``, ``channel:startup_lp_mismatch``
+   * - S2
+     - Once the core is extracted, PNPs named by the schematic's inner nodes would land on new floating
+       nodes, and the startup and junction benches would pass without them.
+     - Serious
+     - The benches place each PNP from the simulated netlist itself and stop with an error when an input
+       device's source node is not found there.
+     - ``tests/test_channel_bench.py`` (flat core and missing source cases); the extracted core is not
+       built yet

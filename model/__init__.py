@@ -1,0 +1,1 @@
+"""Measurements, trim procedure and equations of the band-pass channel."""
