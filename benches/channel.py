@@ -401,7 +401,6 @@ def bench_stability(corner):
     OTA3's loop cannot be cut inside the core, so we take it from two AC runs: the admittance at bp of the whole
     channel, Y = Yopen + Gm3, and Gm3 of a replica of OTA3 on the channel's own bias lines, its output held at the
     DC level of bp. Then T = Gm3 / (Y - Gm3)."""
-    node_farads = 5.3e-12
     body = "\n".join([
         ota_definition(corner),
         "Iinj 0 xch.bp dc 0 ac 1",
@@ -410,7 +409,8 @@ def bench_stability(corner):
         "Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
         # unity-feedback replica: the inductor closes the loop at DC, the capacitor feeds the test signal
         "Xunity vcm fb uout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
-        f"Cunity uout 0 {node_farads:g}",
+        # the load of the unity-feedback OTA is the bp capacitor itself, kit units that follow the corner
+        *(f"Xcunity{unit} uout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1" for unit in range(4)),
         "Lbreak uout fb 1e9",
         "Cbreak fb fbac 1",
         "Vfb fbac 0 dc 0 ac 0",

@@ -235,7 +235,9 @@ def falling_crossing_phase_margin(freq, loop_gain_complex):
     for index in falling:
         fraction = level[index] / (level[index] - level[index + 1])
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-        margins.append(180 + crossing_phase)
+        # a loop that starts near +90 degrees and turns through 180 at a resonance unwraps past 360
+        margin = (180 + crossing_phase) % 360
+        margins.append(margin - 360 if margin > 180 else margin)
     return float(min(margins))
 
 

@@ -483,3 +483,20 @@ def test_phase_margin_rejects():
         measure.falling_crossing_phase_margin(freq, np.zeros(freq.size, complex))
     with pytest.raises(ValueError):
         measure.falling_crossing_phase_margin(freq[:-1], 1e4j / freq)
+
+
+def test_phase_margin_of_a_loop_that_turns_through_a_resonance():
+    # starts at +90 degrees, passes 180 at a resonance and falls through unity near -93 (unwrapped +267)
+    freq = np.logspace(1, 4, 301)
+    phase = np.radians(np.interp(np.log10(freq), [1, 2.9, 3.1, 4], [90, 100, 267, 267]))
+    level = np.interp(np.log10(freq), [1, 3, 4], [-30, 20, -30])
+    loop = 10 ** (level / 20) * np.exp(1j * phase)
+    assert measure.falling_crossing_phase_margin(freq, loop) == pytest.approx(180 + 267 - 360, abs=1)
+
+
+@pytest.mark.parametrize("crossing, margin", [(-120, 60), (-200, -20), (0, 180), (-90, 90)])
+def test_phase_margin_wraps_to_one_turn(crossing, margin):
+    freq = np.logspace(1, 3, 201)
+    level = np.interp(np.log10(freq), [1, 3], [20, -20])
+    loop = 10 ** (level / 20) * np.exp(1j * np.radians(np.full(freq.size, float(crossing))))
+    assert measure.falling_crossing_phase_margin(freq, loop) == pytest.approx(margin, abs=0.01)

@@ -1,0 +1,33 @@
+* Gm-C band-pass biquad of four bulk-driven OTAs
+
+.include ota_bd.spice
+
+.subckt bpf_core in vcm bp lp vtail vtailq vcasp vbn vcasn vdd vss
+
+* integrators
+xota1 in vcm bp vtail vcasp vbn vcasn vdd vss ota_bd
+xota2 bp vcm lp vtail vcasp vbn vcasn vdd vss ota_bd
+
+* damping, Gm3 set by vtailq
+xota3 vcm bp bp vtailq vcasp vbn vcasn vdd vss ota_bd
+
+* feedback from lp
+xota4 vcm lp bp vtail vcasp vbn vcasn vdd vss ota_bd
+
+* C1 at bp, four units
+* 22.36 x 22.265 um, smaller than the C2 units so that bp, with two wells and three outputs,
+* ends up with the same total capacitance as lp
+XC1a bp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
+XC1b bp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
+XC1c bp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
+XC1d bp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
+
+* C2 at lp, four units
+* 22.36 x 22.36 um, with 0.15 pF of wiring and the OTA loads about 4.23 pF at lp,
+* which is Gm/(2 pi 954 Hz) for kb = 0.181 at I_T = 7.5 nA
+XC2a lp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=1 mult=1
+XC2b lp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=1 mult=1
+XC2c lp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=1 mult=1
+XC2d lp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=1 mult=1
+
+.ends bpf_core
