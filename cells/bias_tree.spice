@@ -37,4 +37,12 @@ xcpshift cpg cpg vcasp vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=8
 xcpbot cpmid vnref vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 m=9 mult=9 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ 9 unit cells, 2.5 nA
 xcptop vcasp vnref cpmid vss sky130_fd_pr__nfet_01v8 w=28 l=2 m=9 mult=9 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ self-cascode
 
+* power-up kick
+* The 5 nA reference alone needs about 4 ms to charge the DAC's gates. A PMOS pours current into the
+* reference diode until the buffer leg's copy charges the kick node, which the capacitor holds low
+* through the supply ramp. Once the tree runs the kick device sits at VSG = 0.
+xkick iref kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, so its off leakage stays in the fA
+xsense kick vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16.4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of the buffer diode
+xkickcap kick vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 $ 0.2 pF holds the kick on through the ramp
+
 .ends bias_tree

@@ -25,7 +25,7 @@ TRUNCATED = re.compile(r"\band (\d+) more\s*$")
 
 
 def parse_codes(text, source):
-    """The 32 centre frequencies from 'f0_kNN = value' lines of a signoff sim output or run log."""
+    """The 32 centre frequencies from 'f0_kNN = value' lines of a signoff sim output or command log."""
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not NAME.search(line):
@@ -34,7 +34,7 @@ def parse_codes(text, source):
         line = PREFIX.sub("", line.strip())
         if TRUNCATED.search(line):
             raise ValueError(f"{where}: the printed list is cut short ('{TRUNCATED.search(line).group(0).strip()}'); "
-                             "parse the bench's run.log instead")
+                             "parse the bench's command.log instead")
         for piece in line.split(","):
             piece = piece.strip()
             match = FIGURE.match(piece)
@@ -75,10 +75,10 @@ def run_bench():
         raise ValueError(f"'{' '.join(COMMAND)}' exited with {result.returncode}:\n"
                          f"{result.stdout}{result.stderr}")
 
-    # signoff sim cuts long lists short and rounds to five digits, so read the run log
-    logs = sorted((ROOT / RUN_DIR).glob("spec/codes/*/run.log"))
+    # signoff sim cuts long lists short and rounds to five digits, so read the command log
+    logs = sorted((ROOT / RUN_DIR).glob("spec/codes/*/command.log"))
     if len(logs) != 1:
-        raise ValueError(f"expected one run.log under {RUN_DIR}/spec/codes, found {len(logs)}")
+        raise ValueError(f"expected one command.log under {RUN_DIR}/spec/codes, found {len(logs)}")
     return logs[0]
 
 
@@ -94,7 +94,7 @@ def write_table(path, ratios, origin, note=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     source = parser.add_mutually_exclusive_group()
-    source.add_argument("--from-log", metavar="FILE", help="parse a saved signoff sim output or run.log")
+    source.add_argument("--from-log", metavar="FILE", help="parse a saved signoff sim output or command.log")
     source.add_argument("--nominal", action="store_true", help="use the nominal DAC law")
     parser.add_argument("--output", default=str(TABLE_PATH), help="table to write")
     arguments = parser.parse_args(argv)
