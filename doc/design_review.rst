@@ -86,11 +86,12 @@ of the same file.
      - Budgets redone: 107 nA and 145 uVrms thermal at typical.
      - ``channel:power``, ``channel:noise``
    * - S1
-     - At 70 C and Q code 3 mismatch can leave lp latched at 0 V after power-up while the output still
+     - At 70 C and Q code 3 mismatch could leave lp latched at 0 V after power-up while the output still
        settles, because the PNP takes OTA4's whole tail.
      - Serious
-     - The startup bench runs at Q code 3 with the PNPs and reports where bp and lp settle, and rows hold
-       both near the common mode, also across a mismatch run.
+     - The startup bench runs at Q code 3 with the PNPs attached and reports where bp and lp settle. Own rows
+       hold both within 100 mV of the common mode, and lp across 20 mismatch samples at each 70 C corner.
+       No latch was seen (lp within 38 mV of vcm in every sample), so no clamp was added.
      - ``channel:startup_lp``, ``channel:startup_bp``, ``channel:startup_lp_mismatch``
    * - S2
      - Once the core is extracted, PNPs named by the schematic's inner nodes would land on new floating

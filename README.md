@@ -33,7 +33,34 @@ Twelve such channels are meant to share one bias tree.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (the core is not drawn yet), from one run of
+`signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C) and, for the junction
+row, of `signoff run signoff/junction.toml`. The mismatch rows take 20 fixed-seed samples.
+
+| Row | Limit | Typical | Worst over corners | Bench |
+|---|---|---|---|---|
+| Centre frequency after trim | 915.8 to 992.2 Hz | 954.5 Hz | 945.3 Hz (slow_cold), 964.1 Hz (fast_hot_lowvdd_caphigh) | trim |
+| Same, across the mismatch run | 915.8 to 992.2 Hz | 940.9 to 965.8 Hz | (typical only) | trim |
+| Untrimmed f0 at code 0 | at most 870 Hz | 632.6 Hz | 754.4 Hz (slow_cold_caplow) | reach |
+| Untrimmed f0 at code 31 | at least 1050 Hz | 1395.1 Hz | 1183.8 Hz (fast_hot_lowvdd_caphigh) | reach |
+| Largest step between adjacent codes | at most 5 % | 3.09 % | 3.47 % (slow_cold), 3.81 % across mismatch | dac |
+| Smallest step between adjacent codes | at least 0 % | 2.55 % | 2.40 % (fast_hot), 2.37 % across mismatch | dac |
+| Q at Q code 0, trimmed | at most 1.2 | 1.019 | 1.023 (slow_cold_caplow) | q |
+| Q at Q code 3, trimmed | at least 2.8 | 2.957 | 2.879 (slow_cold) | q |
+| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 205.5 uVrms | 224.0 uVrms (fast_hot) | noise |
+| THD at 50 mVpp, Q code 0 | at most 1 % | 0.114 % | 0.147 % (slow_cold) | thd |
+| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW (100.9 nA) | (typical only) | power |
+| Power, stretch | at most 150 nW | 181.7 nW, missed | (typical only) | power |
+| Selectivity, tones at f0/8 and 8 f0 | at least 12 dB | 23.8 dB | 20.6 dB (fast_hot_lowvdd_caphigh) | function |
+| Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 87.1 deg | 86.6 deg (slow_cold_caplow) | stability |
+| Settling after a supply ramp, Q code 3 | at most 10 ms | 7.23 ms | 8.34 ms (fast_hot_lowvdd_caphigh) | startup |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | -0.8 mV | -37.7 mV (fast_hot_lowvdd_caphigh, sample 4) | startup |
+| Input pair's loss to well and substrate at 70 C | at most 1 % | -0.019 % (tt, 1.62 V) | -0.016 % (sf, 1.98 V) | junction |
+| Model f0 against the transistors | at most 3 % | not built | | model |
+
+A negative junction loss means the source-to-well junction is reverse biased, so the well feeds the pair a
+little leakage instead of taking current from it. The settling time is the last moment at which out, bp or lp
+leaves a 5 mV band around its final value. Open items stand in `signoff/pending`.
 
 ## Pins
 
