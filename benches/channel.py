@@ -311,14 +311,8 @@ def _parameter(words, key):
     return None
 
 
-def input_pair_sources(netlist_text, channel_text):
-    """Each bulk-driven input device of the core as (emitter node, well node, source area in um2), named from the
-    top of the bench, where the channel is instance Xch. A node that the simulated core does not have is an error,
-    because ngspice would make a new floating node of it and the PNP would steal nothing."""
-    cells = subcircuits(netlist_text) | subcircuits(channel_text)
-    for needed in ("ota_bd", "bpf_core", "bpf_channel"):
-        if needed not in cells:
-            raise BenchError(f"no subcircuit {needed} in the simulated netlist, so the PNPs have no place")
+def input_pair(cells):
+    """The bulk-driven pair of ota_bd: well port -> (source node, source area in um2)."""
     ota_ports, ota_lines = cells["ota_bd"]
     pair = {}
     for line in ota_lines:
@@ -333,6 +327,19 @@ def input_pair_sources(netlist_text, channel_text):
             pair[nodes[3]] = (nodes[2], float(area))
     if sorted(pair) != ["inn", "inp"]:
         raise BenchError("ota_bd has no bulk-driven pair on inp and inn")
+    return pair
+
+
+def input_pair_sources(netlist_text, channel_text):
+    """Each bulk-driven input device of the core as (emitter node, well node, source area in um2), named from the
+    top of the bench, where the channel is instance Xch. A node that the simulated core does not have is an error,
+    because ngspice would make a new floating node of it and the PNP would steal nothing."""
+    cells = subcircuits(netlist_text) | subcircuits(channel_text)
+    for needed in ("ota_bd", "bpf_core", "bpf_channel"):
+        if needed not in cells:
+            raise BenchError(f"no subcircuit {needed} in the simulated netlist, so the PNPs have no place")
+    ota_ports, _ = cells["ota_bd"]
+    pair = input_pair(cells)
     channel_ports, channel_lines = cells["bpf_channel"]
     core_line = next((line.split() for line in channel_lines if line.split()[-1].lower() == "bpf_core"), None)
     core_ports, core_lines = cells["bpf_core"]
@@ -466,11 +473,9 @@ def bench_junction(corner):
         "Xtail tcas xch.vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "Xtcas tdrain xch.vcasp tcas vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "Vtail tdrain 0 dc 0.8",
-        "{pnps}",
+        junction_pnps(corner),
         ".control",
     ])
-    replica_pnps = junction_pnps(corner)
-    body = body.replace("{pnps}", replica_pnps)
     lines = []
     for index, (plus, minus) in enumerate(((peak, 0), (-peak, 0), (0, peak), (0, -peak))):
         lines += [f"alter vwp dc = {0.75 + plus}", f"alter vwn dc = {0.75 + minus}", "op",
@@ -493,21 +498,13 @@ def bench_junction(corner):
 
 def junction_pnps(corner):
     """PNPs at the replica's input devices, collectors through their own ammeters."""
-    ota_ports, ota_lines = subcircuits(corner.netlist.read_text() + "\n" + (
-        (ROOT / "cells" / "ota_bd.spice").read_text() if ota_definition(corner) else ""))["ota_bd"]
+    text = corner.netlist.read_text()
+    if ota_definition(corner):
+        text += "\n" + (ROOT / "cells" / "ota_bd.spice").read_text()
     lines = ["Vsubp subp 0 dc 0", "Vsubn subn 0 dc 0"]
-    found = 0
-    for line in ota_lines:
-        words = line.split()
-        nodes = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() == "x" and len(nodes) >= 5 and "pfet" in nodes[4].lower() and nodes[3] in ("inp", "inn"):
-            side = nodes[3][-1]
-            well = "wp" if side == "p" else "wn"
-            area = float(_parameter(words, "as"))
-            lines.append(f"Xjpnp{side} sub{side} {well} xjun.{nodes[2]} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
-            found += 1
-    if found != 2:
-        raise BenchError("ota_bd has no bulk-driven pair on inp and inn")
+    for port, (source, area) in sorted(input_pair(subcircuits(text)).items()):
+        side = port[-1]
+        lines.append(f"Xjpnp{side} sub{side} w{side} xjun.{source} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
     return "\n".join(lines)
 
 
