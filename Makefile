@@ -2,10 +2,15 @@
 
 ROW_BENCHES := trim reach q noise thd power function stability startup
 BLOCK_BENCHES := ota core buffer bias dac qratio
+CROSSING_BENCHES := trim reach q thd startup stability
+CROSSING_CORNERS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
+	ss_hot_low ff_cold_high
 SIGNOFF := signoff
 PYTHON := python3
+# klayout.db lives in the EDA Python
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: typical slow fast extremes mc crossings blocks test setup trim-table clean
+.PHONY: typical slow fast extremes mc crossings blocks layout test setup trim-table clean
 
 typical: setup
 	@for bench in $(ROW_BENCHES); do $(SIGNOFF) sim signoff/channel.toml $$bench --corner typical || exit 1; done
@@ -27,12 +32,28 @@ mc: setup
 blocks: setup
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/channel.toml $$bench --corner typical || exit 1; done
 
+# The crossings of the specification's ranges, outside CI; doc/crossings.md records them
+crossings: setup layout
+	@mkdir -p build; : > build/crossings.log
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(BLOCK_BENCHES) $(CROSSING_BENCHES); do \
+	    { $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || echo "FAILED $$bench $$corner"; } 2>&1 \
+	      | tee -a build/crossings.log; done; done
+	@! grep -q '^FAILED' build/crossings.log
+
+layout: build/gds/bpf_core.gds
+
+build/gds/bpf_core.gds: layout/bpf_core.py cells/bpf_core.spice cells/ota_bd.spice
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/bpf_core.py $@
+
 # The nominal ratio table of the trim procedure, from the typical transistor run
 trim-table: setup
 	$(PYTHON) model/make_trim_table.py
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/channel.toml
 	$(SIGNOFF) run signoff/junction.toml
 	@echo "Open items (signoff/pending):"
