@@ -287,6 +287,76 @@ def bench_function(corner):
 
 
 
+# Node capacitances, the channel against the core deck
+
+NODE_HZ = 100e3
+CORE_DECK = ROOT / "benches" / "core.sp"
+
+
+def node_capacitance_pf(admittance_v):
+    """Capacitance in pF from the voltage that 1 A of AC current raises at NODE_HZ."""
+    return 1e12 * (1 / admittance_v).imag / (2 * np.pi * NODE_HZ)
+
+
+def core_deck_text(corner, deck_text):
+    """The core deck as signoff runs it: the simulated cells in place of its own includes of them."""
+    simulated = set(subcircuits(corner.netlist.read_text()))
+    title, *body = deck_text.splitlines() or [""]
+    if not title.strip() or title.lstrip()[0] in ".*":
+        raise BenchError("the core deck has no title line")
+    lines = [title]
+    for line in body:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = (CORE_DECK.parent / words[1].strip('"')).resolve()
+            if path.stem.lower() in simulated:
+                continue
+            if not path.is_file():
+                raise BenchError(f"the core deck includes {words[1]}, which is not there")
+            line = f'.include "{path}"'
+        lines.append(line)
+    return "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines[1:]]) + "\n"
+
+
+def echoed(text, name):
+    """The value of a 'name = number' line that a deck echoed; missing or garbled is an error."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name} printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
+
+
+def bench_nodes(corner):
+    """Cbp and Clp of the whole channel at code 16, and of the core deck that the model reads them from."""
+    body = "\n".join([
+        "Iinjbp 0 xch.bp dc 0 ac 1",
+        "Iinjlp 0 xch.lp dc 0 ac 0",
+        ".control",
+        f"ac lin 1 {NODE_HZ:g} {NODE_HZ:g}",
+        "wrdata nodebp.txt v(xch.bp)",
+        "alter iinjbp acmag = 0",
+        "alter iinjlp acmag = 1",
+        f"ac lin 1 {NODE_HZ:g} {NODE_HZ:g}",
+        "wrdata nodelp.txt v(xch.lp)",
+        ".endc",
+    ])
+    simulate(corner, "nodes", channel_deck(corner, "nodes", 16, 2, stimulus="dc 0.75 ac 0", body=body))
+    channel_pf = {}
+    for node in ("bp", "lp"):
+        _, voltage = measure.read_wrdata(wrdata_file(corner, f"node{node}.txt"), complex=True)
+        channel_pf[node] = node_capacitance_pf(voltage[0])
+    core_log = simulate(corner, "core", core_deck_text(corner, CORE_DECK.read_text()))
+    core_pf = {node: echoed(core_log, f"c{node}_pf") for node in ("bp", "lp")}
+    for node in ("bp", "lp"):
+        print(f"c{node}_channel_pf = {channel_pf[node]:.4f}")
+        print(f"c{node}_core_pf = {core_pf[node]:.4f}")
+        gap = 100 * (core_pf[node] - channel_pf[node]) / channel_pf[node]
+        print(f"c{node}_gap_pct = {gap:.3f}")
+
+
 # Vertical PNPs at the input pairs
 
 PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
@@ -330,26 +400,56 @@ def input_pair(cells):
     return pair
 
 
-def input_pair_sources(netlist_text, channel_text):
+SIGNAL_WELLS = ("in", "vcm", "bp", "lp")
+
+
+def input_pair_sources(netlist_text, channel_text, schematic_text):
     """Each bulk-driven input device of the core as (emitter node, well node, source area in um2), named from the
     top of the bench, where the channel is instance Xch. A node that the simulated core does not have is an error,
-    because ngspice would make a new floating node of it and the PNP would steal nothing."""
+    because ngspice would make a new floating node of it and the PNP would steal nothing.
+
+    A hierarchical core is read through its ota_bd instances. An extracted core is flat, so there each PMOS whose
+    bulk is a signal well is an input device, and its pair's source is the terminal it shares with the other device
+    of the pair. The wells found must be those of the schematic, one for one."""
     cells = subcircuits(netlist_text) | subcircuits(channel_text)
-    for needed in ("ota_bd", "bpf_core", "bpf_channel"):
+    for needed in ("bpf_core", "bpf_channel"):
         if needed not in cells:
             raise BenchError(f"no subcircuit {needed} in the simulated netlist, so the PNPs have no place")
-    ota_ports, _ = cells["ota_bd"]
-    pair = input_pair(cells)
     channel_ports, channel_lines = cells["bpf_channel"]
     core_line = next((line.split() for line in channel_lines if line.split()[-1].lower() == "bpf_core"), None)
-    core_ports, core_lines = cells["bpf_core"]
     if core_line is None:
         raise BenchError("bpf_channel has no bpf_core")
+    core_ports, core_lines = cells["bpf_core"]
+    core_nets = dict(zip(core_ports, core_line[1:-1]))
+    instance = core_line[0]
 
     def in_channel(net):
         return net if net in channel_ports else f"xch.{net}"
 
-    core_nets = dict(zip(core_ports, core_line[1:-1]))
+    if any(line.split()[-1].lower() == "ota_bd" for line in core_lines):
+        found = _hierarchical_pairs(cells, core_lines, core_nets, instance, in_channel)
+    else:
+        found = _flat_pairs(core_ports, core_lines, core_nets, instance, in_channel)
+        schematic = subcircuits(schematic_text) | {"bpf_channel": cells["bpf_channel"]}
+        if "bpf_core" not in schematic:
+            raise BenchError("the schematic has no bpf_core")
+        schematic_ports, schematic_lines = schematic["bpf_core"]
+        schematic_nets = dict(zip(schematic_ports, core_line[1:-1]))
+        expected = sorted(well for _, well, _ in
+                          _hierarchical_pairs(schematic, schematic_lines, schematic_nets, instance, in_channel))
+        if sorted(well for _, well, _ in found) != expected:
+            raise BenchError(f"the simulated core has input devices on the wells {sorted(w for _, w, _ in found)}, "
+                             f"the schematic on {expected}")
+    if len(found) != 8:
+        raise BenchError(f"expected four OTAs with two input devices each in bpf_core, found {len(found)} devices")
+    return found
+
+
+def _hierarchical_pairs(cells, core_lines, core_nets, instance, in_channel):
+    if "ota_bd" not in cells:
+        raise BenchError("no subcircuit ota_bd in the simulated netlist, so the PNPs have no place")
+    ota_ports, _ = cells["ota_bd"]
+    pair = input_pair(cells)
     found = []
     for line in core_lines:
         words = [word for word in line.split() if "=" not in word]
@@ -358,18 +458,49 @@ def input_pair_sources(netlist_text, channel_text):
         nets = dict(zip(ota_ports, words[1:-1]))
         for side, (source, area) in sorted(pair.items()):
             well = nets[side]
-            well = in_channel(core_nets[well]) if well in core_nets else f"xch.{core_line[0]}.{well}"
-            found.append((f"xch.{core_line[0]}.{words[0]}.{source}", well, area))
-    if len(found) != 8:
-        raise BenchError(f"expected four OTAs with two input devices each in bpf_core, found {len(found) // 2}")
+            well = in_channel(core_nets[well]) if well in core_nets else f"xch.{instance}.{well}"
+            found.append((f"xch.{instance}.{words[0]}.{source}", well, area))
     return found
+
+
+def _flat_pairs(core_ports, core_lines, core_nets, instance, in_channel):
+    devices = []
+    for line in core_lines:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and len(nodes) >= 5 and "pfet" in nodes[4].lower() and nodes[3] in SIGNAL_WELLS:
+            devices.append((words, nodes[0], nodes[2], nodes[3]))
+    if not devices:
+        raise BenchError("the flat core has no PMOS with its bulk on a signal well")
+    uses = {}
+    for _, drain, source, _ in devices:
+        for net in {drain, source}:
+            uses[net] = uses.get(net, 0) + 1
+    found = []
+    for words, drain, source, well in devices:
+        shared = [net for net in (source, drain) if uses[net] == 2]
+        if len(shared) != 1:
+            raise BenchError(f"cannot tell the pair's source of {words[0]} (well {well}): terminals {drain} and {source}")
+        net = shared[0]
+        if net in core_ports:
+            raise BenchError(f"the pair's source of {words[0]} is the port {net}")
+        area = _parameter(words, "as" if net == source else "ad")
+        if area is None:
+            raise BenchError(f"{words[0]} (well {well}) has no area on its pair-source terminal")
+        found.append((f"xch.{instance}.{net}", in_channel(core_nets[well]), float(area)))
+    return found
+
+
+def core_schematic():
+    return "\n".join((ROOT / "cells" / name).read_text() for name in ("ota_bd.spice", "bpf_core.spice"))
 
 
 def pnp_lines(corner, collector="0"):
     """Bench-only vertical PNPs: emitter at each input device's source, base at its well, collector at vss."""
     channel_text = (ROOT / "cells" / "bpf_channel.spice").read_text()
     lines = []
-    for index, (emitter, well, area) in enumerate(input_pair_sources(corner.netlist.read_text(), channel_text)):
+    pairs = input_pair_sources(corner.netlist.read_text(), channel_text, core_schematic())
+    for index, (emitter, well, area) in enumerate(pairs):
         lines.append(f"Xpnp{index} {collector} {well} {emitter} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
     return "\n".join(lines)
 
@@ -458,12 +589,28 @@ def bench_stability(corner):
     print(f"phase_margin_deg = {min(margins.values()):.2f}")
 
 
+INPUT_PEAK = 0.025
+
+
+def well_swing(corner, code, qcode):
+    """Largest peak of bp or lp over the band for INPUT_PEAK at the source, from one AC sweep."""
+    body = "\n".join([".control", AC_SWEEP, "wrdata swing.txt v(xch.bp) v(xch.lp)", ".endc"])
+    simulate(corner, "swing", channel_deck(corner, "swing", code, qcode, body=body))
+    _, bp, lp = measure.read_wrdata(wrdata_file(corner, "swing.txt"), complex=True)
+    return INPUT_PEAK * max(np.abs(bp).max(), np.abs(lp).max())
+
+
 def bench_junction(corner):
     """Leak of the input pair to the well and the substrate at code 31, with the wells at the signal peak.
 
-    A replica of ota_bd sits on the channel's bias lines with its wells on sources, so the well current is read
-    directly, and the PNPs' collectors return through an ammeter. The tail is read from a copy of the tail stack."""
-    peak = 0.025
+    The largest well swing of normal operation is on bp and lp at Q code 3, where the band-pass gain of 3 turns the
+    50 mVpp input into about 75 mV peak. The bench measures that peak at this corner and moves each well of a
+    replica by it, both ways. The replica of ota_bd sits on the channel's bias lines with its wells on sources, so
+    the well current is read directly, and the PNPs' collectors return through an ammeter. The tail is read from a
+    copy of the tail stack."""
+    peak = well_swing(corner, 31, 3)
+    if not INPUT_PEAK < peak < 0.5:
+        raise BenchError(f"the well swing of {peak * 1e3:.1f} mV peak is out of reason")
     body = "\n".join([
         ota_definition(corner),
         "Vwp wp 0 dc 0.75",
@@ -492,6 +639,7 @@ def bench_junction(corner):
         for side in ("p", "n"):
             leak = (values[f"i(vw{side})"] + values[f"i(vsub{side})"]) / tail
             worst = leak if worst is None else max(worst, leak)
+    print(f"well_peak_mv = {peak * 1e3:.2f}")
     print(f"itail_na = {tail * 1e9:.3f}")
     print(f"leak_pct = {worst * 100:.4f}")
 

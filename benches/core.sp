@@ -1,5 +1,7 @@
 Band-pass core: centre frequency, Q, peak gain and node capacitances
 .include ../cells/bpf_core.spice
+.include ../cells/sf_buf.spice
+.include ../cells/wire_loads.spice
 .include bench_bias.inc
 
 .param it=7.5n
@@ -17,9 +19,10 @@ rref cmsrc vcm 100k
 
 xdut in vcm bp lp vtail vtailq vcasp vbn vcasn vdd 0 bpf_core
 
-* estimated wiring
-cwirebp bp 0 0.15p
-cwirelp lp 0 0.15p
+* next stage and the wiring outside the core, as in bpf_channel
+xbuf bp out vbuf vdd 0 sf_buf
+cload out 0 2p
+xwires bp out vtail vtailq vbn vcasn vcasp vbuf 0 wire_loads
 
 * injection for node capacitance
 iinjbp 0 bp dc 0 ac 0
@@ -55,5 +58,7 @@ ac lin 1 100k 100k
 let ylp = 1 / v(lp)
 let clp_pf = 1e12 * imag(ylp) / (2 * 3.14159265358979 * 100e3)
 echo "clp_pf = $&clp_pf"
+let cbp_over_clp = ac2.cbp_pf / clp_pf
+echo "cbp_over_clp = $&cbp_over_clp"
 .endc
 .end

@@ -8,6 +8,6 @@ xqdac vtail vcasp vcasn q1 q0 vtailq vdd vss qdac
 xcore in vcm bp lp vtail vtailq vcasp vbn vcasn vdd vss bpf_core
 xbuf bp out vbuf vdd vss sf_buf
 
-* wiring estimate, dropped for an extracted core
-xwires bp lp out vtail vtailq vbn vcasn vcasp vbuf vss wire_loads
+* wiring outside the core
+xwires bp out vtail vtailq vbn vcasn vcasp vbuf vss wire_loads
 .ends bpf_channel

@@ -1,16 +1,15 @@
-* wire_loads: estimated wiring capacitance of the channel
-* Routes of about 300 um of metal 2 to 4 at 0.05 fF/um over the field give 15 fF;
-* the core's signal nodes also run beside the capacitor arrays, so they get more.
+* wire_loads: estimated wiring of the channel outside the drawn core
+* The core's own wiring, bp and lp beside the capacitor array included, comes from its extraction.
+* Routes of metal 2 to 4 run at about 0.05 fF/um over the field.
 
-.subckt wire_loads bp lp out vtail vtailq vbn vcasn vcasp vbuf vss
-* core signal nodes
-cbp bp vss 150f
-clp lp vss 150f
+.subckt wire_loads bp out vtail vtailq vbn vcasn vcasp vbuf vss
+* core to buffer, about 300 um
+cbp bp vss 15f
 
 * buffer output to the next stage
 cout out vss 50f
 
-* bias lines to four OTAs
+* bias lines from the DACs to the core
 ctail vtail vss 100f
 ctailq vtailq vss 50f
 cbn vbn vss 100f

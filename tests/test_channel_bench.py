@@ -1,8 +1,10 @@
 """benches/channel.py: code pins, PNP placement and log reading."""
 
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +14,8 @@ import channel  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CHANNEL = (ROOT / "cells" / "bpf_channel.spice").read_text()
+PAIRS = (CASES / "pair_netlist.spice").read_text()
+FLAT = (CASES / "flat_core_netlist.spice").read_text()
 
 
 def test_code_levels_place_each_bit():
@@ -29,7 +33,7 @@ def test_code_levels_reject_missing_codes(code, qcode):
 
 
 def test_pnps_land_on_the_pair_sources():
-    found = channel.input_pair_sources((CASES / "pair_netlist.spice").read_text(), CHANNEL)
+    found = channel.input_pair_sources(PAIRS, CHANNEL, PAIRS)
     assert len(found) == 8
     assert ("xch.xcore.xota1.sp", "in", 1.16) in found
     assert ("xch.xcore.xota1.sn", "vcm", 2.32) in found
@@ -38,23 +42,65 @@ def test_pnps_land_on_the_pair_sources():
     assert ("xch.xcore.xota2.sp", "xch.bp", 1.16) in found
 
 
-def test_pnps_fail_on_a_flat_core():
+def test_pnps_fail_when_ota_bd_is_missing():
     flat = "\n".join(line for line in (CASES / "pair_netlist.spice").read_text().splitlines()
                      if "ota_bd" not in line or "xota" in line)
     with pytest.raises(channel.BenchError, match="ota_bd"):
-        channel.input_pair_sources(flat, CHANNEL)
+        channel.input_pair_sources(flat, CHANNEL, PAIRS)
 
 
 def test_pnps_fail_when_the_pair_source_is_a_port():
     text = (CASES / "pair_netlist.spice").read_text().replace("fold1 vss sp inp", "fold1 vss vtail inp")
     with pytest.raises(channel.BenchError, match="port"):
-        channel.input_pair_sources(text, CHANNEL)
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
 
 
 def test_pnps_fail_without_source_area():
     text = (CASES / "pair_netlist.spice").read_text().replace("as=2.32 ", "")
     with pytest.raises(channel.BenchError, match="area"):
-        channel.input_pair_sources(text, CHANNEL)
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
+
+
+def test_pnps_land_on_a_flat_core():
+    found = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
+    assert len(found) == 8
+    assert ("xch.xcore.xota1_source", "in", 2.9) in found
+    assert ("xch.xcore.xota1_source", "vcm", 2.9) in found
+    # drain and source swapped: the shared terminal and its area still win
+    assert ("xch.xcore.xota2_source", "vcm", 3.1) in found
+    assert ("xch.xcore.xota4_source", "xch.lp", 3.5) in found
+    assert sorted(well for _, well, _ in found) == sorted(well for _, well, _ in
+                                                          channel.input_pair_sources(PAIRS, CHANNEL, PAIRS))
+
+
+def test_flat_core_with_a_missing_input_device_fails():
+    text = "\n".join(line for line in FLAT.splitlines() if not line.startswith("X5 "))
+    with pytest.raises(channel.BenchError):
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
+
+
+def test_flat_core_with_a_well_on_the_wrong_net_fails():
+    text = FLAT.replace("xota1_source in sky130", "xota1_source bp sky130")
+    with pytest.raises(channel.BenchError, match="wells"):
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
+
+
+def test_flat_core_pair_source_on_a_port_fails():
+    text = FLAT.replace("xota3_source", "vtailq")
+    with pytest.raises(channel.BenchError, match="port"):
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
+
+
+def test_flat_core_without_the_source_area_fails():
+    text = FLAT.replace("ad=3.1 pd=20.58 as=1.5", "pd=20.58 as=1.5")
+    with pytest.raises(channel.BenchError, match="area"):
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
+
+
+def test_flat_core_with_no_input_devices_fails():
+    text = "\n".join(line for line in FLAT.splitlines() if "pfet" not in line or " vdd sky130" in line)
+    with pytest.raises(channel.BenchError, match="signal well"):
+        channel.input_pair_sources(text, CHANNEL, PAIRS)
 
 
 def test_ngspice_faults_are_seen():
@@ -70,3 +116,58 @@ def test_printed_values(tmp_path):
     path.write_text("garbled\n")
     with pytest.raises(channel.BenchError):
         channel._printed_values(path)
+
+
+# Node capacitances
+
+def test_node_capacitance_from_a_known_admittance():
+    omega = 2 * np.pi * channel.NODE_HZ
+    assert channel.node_capacitance_pf(1 / (1j * omega * 4.2e-12)) == pytest.approx(4.2, rel=1e-9)
+    # a conductance beside it does not count
+    assert channel.node_capacitance_pf(1 / (30e-9 + 1j * omega * 2.1e-12)) == pytest.approx(2.1, rel=1e-9)
+    # an inductive node reads negative, not as a capacitor
+    assert channel.node_capacitance_pf(1j * omega * 1e-3) < 0
+
+
+def test_echoed_values():
+    text = "vbp = 0.75\ncbp_pf = 4.1175\nclp_pf = 4.0827\n"
+    assert channel.echoed(text, "cbp_pf") == 4.1175
+    assert channel.echoed(text, "clp_pf") == 4.0827
+    with pytest.raises(channel.BenchError, match="0 times"):
+        channel.echoed(text, "cout_pf")
+    with pytest.raises(channel.BenchError, match="2 times"):
+        channel.echoed(text + "cbp_pf = 4.2\n", "cbp_pf")
+    with pytest.raises(channel.BenchError, match="not a number"):
+        channel.echoed("cbp_pf = nope\n", "cbp_pf")
+
+
+def _corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bpf_core a b\n.ends\n.subckt sf_buf a b\n.ends\n")
+    return SimpleNamespace(header=header, netlist=netlist)
+
+
+def test_core_deck_takes_the_simulated_cells(tmp_path):
+    deck = channel.core_deck_text(_corner(tmp_path), channel.CORE_DECK.read_text())
+    lines = deck.splitlines()
+    assert lines[0].startswith("Band-pass core")
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert lines[2] == f'.include "{tmp_path / "cells.spice"}"'
+    includes = [line for line in lines if line.startswith(".include")]
+    assert not any("bpf_core.spice" in line or "sf_buf.spice" in line for line in includes)
+    assert f'.include "{ROOT / "cells" / "wire_loads.spice"}"' in includes
+    assert f'.include "{ROOT / "benches" / "bench_bias.inc"}"' in includes
+
+
+def test_core_deck_with_a_missing_include_fails(tmp_path):
+    text = channel.CORE_DECK.read_text().replace("wire_loads.spice", "no_such_loads.spice")
+    with pytest.raises(channel.BenchError, match="no_such_loads"):
+        channel.core_deck_text(_corner(tmp_path), text)
+
+
+def test_core_deck_without_a_title_fails(tmp_path):
+    text = "\n".join(channel.CORE_DECK.read_text().splitlines()[1:])
+    with pytest.raises(channel.BenchError, match="title"):
+        channel.core_deck_text(_corner(tmp_path), text)
