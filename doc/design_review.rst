@@ -99,5 +99,37 @@ of the same file.
      - Serious
      - The benches place each PNP from the simulated netlist itself and stop with an error when an input
        device's source node is not found there.
-     - ``tests/test_channel_bench.py`` (flat core and missing source cases); the extracted core is not
-       built yet
+     - ``tests/test_channel_bench.py`` (hierarchical and flat core, missing device, swapped terminals, source
+       on a port, missing area), and ``channel:startup`` with ``junction:junction_leak`` on the extracted core
+   * - R12
+     - Once the core is extracted, a core deck with its own 0.15 pF of wiring on bp and lp counts that wiring
+       twice, so a model reading Cbp and Clp from it puts f0 3 to 4 % low before any other error.
+     - Serious
+     - ``cells/wire_loads.spice`` holds only the wiring outside the core, and ``benches/core.sp`` instantiates
+       it beside bpf_core as ``bpf_channel`` does, with the follower as bp's next stage.
+     - ``channel:core_deck_cbp`` and ``channel:core_deck_clp`` (bench ``nodes``: Cbp and Clp of the core deck
+       against the channel's at code 16, within 1 %), and ``channel:model_f0`` once the model bench exists
+   * - R13
+     - A flat extracted core has no ota_bd instances, so a bench that finds the input pair through them stops,
+       and one that kept the dotted names would hang its PNPs on new floating nodes.
+     - Serious
+     - On a flat core the benches take each PMOS whose bulk is in, vcm, bp or lp, use the terminal that the
+       two devices of a pair share as the emitter node and its area, check the wells against the schematic's,
+       and stop on any mismatch.
+     - ``tests/test_channel_bench.py`` (flat-netlist cases), ``channel:startup``, ``channel:startup_lp``,
+       ``channel:startup_bp`` and ``channel:startup_lp_mismatch`` on the extracted core
+   * - R14
+     - The planted fault that draws the 4s leg with five s cells moves the step across each coarse boundary
+       from about 2.9 % to 0.5 %, which a row on the largest predicted step never sees.
+     - Serious
+     - The model bench prints its predicted coarse-boundary step, held by its own row to 1.5 to 4.5 %.
+     - The model bench and its fault entry, which come with the model (``model_f0`` and the model's fault
+       stand in ``signoff/pending`` until then)
+   * - R15
+     - A budget taken at typical with no mismatch would leave out its largest term, because the trim picks a
+       code near 16 there and the ratio error at the chosen code reads near zero.
+     - Minor
+     - The dac deck's 20 samples give the ratio error of codes 0 and 31 against code 16, held to a 3-sigma
+       row of 1.5 %, and the budget sums the allocations that rows check.
+     - The model bench and the ratio-error rows, which come with the model (``model_budget`` stands in
+       ``signoff/pending`` until then)
