@@ -1,0 +1,406 @@
+"""Layout of bpf_core: four bulk-driven OTA slices over an eight-unit MIM array."""
+
+import sys
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("bpf_core")
+
+NWELL = layout.layer(64, 20)
+DIFF = layout.layer(65, 20)
+TAP = layout.layer(65, 44)
+POLY = layout.layer(66, 20)
+LICON = layout.layer(66, 44)
+NPC = layout.layer(95, 20)
+NSDM = layout.layer(93, 44)
+PSDM = layout.layer(94, 20)
+LI = layout.layer(67, 20)
+MCON = layout.layer(67, 44)
+MET1 = layout.layer(68, 20)
+VIA1 = layout.layer(68, 44)
+MET2 = layout.layer(69, 20)
+VIA2 = layout.layer(69, 44)
+MET3 = layout.layer(70, 20)
+VIA3 = layout.layer(70, 44)
+MET4 = layout.layer(71, 20)
+CAPM = layout.layer(89, 44)
+TEXT = {MET1: layout.layer(68, 5), MET2: layout.layer(69, 5),
+        MET3: layout.layer(70, 5), MET4: layout.layer(71, 5)}
+
+GRID = 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, x, y, text):
+    top.shapes(TEXT[layer]).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def fit(length, size, pitch, margin):
+    """Cuts of one size on a pitch that fit in a length, and the offset of the first one."""
+    count = int((length - 2 * margin - size) / pitch + 1e-6) + 1
+    offset = (length - size - (count - 1) * pitch) / 2
+    return count, int(offset / GRID + 1e-6) * GRID
+
+
+def cuts(layer, x, y, size, count, pitch, vertical):
+    for i in range(count):
+        cx = x + (0 if vertical else i * pitch)
+        cy = y + (i * pitch if vertical else 0)
+        box(layer, cx, cy, cx + size, cy + size)
+
+
+# vias and straps
+
+def via1(x, y):
+    box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(x, y):
+    box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(x, y):
+    box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def mcon(x, y):
+    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+WIDTH = {MET1: 0.23, MET2: 0.32, MET3: 0.4, MET4: 1.0}
+
+
+def strap(layer, x1, y1, x2, y2, width=None):
+    """A straight horizontal or vertical strap between two points, ends flush with them."""
+    half = (width or WIDTH[layer]) / 2
+    if x1 == x2:
+        box(layer, x1 - half, y1, x1 + half, y2)
+    else:
+        box(layer, x1, y1 - half, x2, y1 + half)
+
+
+# devices
+
+def mos(x, y, w, l, kind):
+    """Gate from x to x + l across diffusion y to y + w, its contact row above.
+    Returns the strap x of source, drain and gate, and the y of the gate contact."""
+    implant = PSDM if kind == "p" else NSDM
+    box(DIFF, x - 0.29, y, x + l + 0.29, y + w)
+    box(implant, x - 0.415, y - 0.125, x + l + 0.415, y + w + 0.125)
+
+    head = y + w + 0.26
+    box(POLY, x, y - 0.13, x + l, head + 0.25)
+    count, offset = fit(l, 0.17, 0.34, 0.08)
+    cuts(LICON, x + offset, head, 0.17, count, 0.34, False)
+    box(NPC, x + offset - 0.1, head - 0.1, x + l - offset + 0.1, head + 0.27)
+    box(LI, x + offset - 0.08, head, x + l - offset + 0.08, head + 0.17)
+    gate = x + l / 2
+    mcon(gate, head + 0.085)
+    box(MET1, gate - 0.145, head + 0.085 - 0.145, gate + 0.145, head + 0.085 + 0.145)
+
+    for side in (x - 0.225, x + l + 0.055):
+        count, offset = fit(w, 0.17, 0.34, 0.04)
+        cuts(LICON, side, y + offset, 0.17, count, 0.34, True)
+        li_bottom, li_top = y + offset - 0.08, y + w - offset + 0.08
+        box(LI, side, li_bottom, side + 0.17, li_top)
+        count, offset = fit(li_top - li_bottom, 0.17, 0.36, 0)
+        cuts(MCON, side, li_bottom + offset, 0.17, count, 0.36, True)
+        box(MET1, side - 0.03, li_bottom + offset - 0.06, side + 0.2, li_top - offset + 0.06)
+    return x - 0.14, x + l + 0.14, gate, head + 0.085
+
+
+def tap(x1, y1, x2, y2, kind, metal=False):
+    """Tap strip with its contacts on li1; with metal, also mcons and met1 over the whole strip."""
+    implant = NSDM if kind == "n" else PSDM
+    box(TAP, x1, y1, x2, y2)
+    box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(LI, x1, y1, x2, y2)
+    vertical = (y2 - y1) > (x2 - x1)
+    length, across = (y2 - y1, x2 - x1) if vertical else (x2 - x1, y2 - y1)
+    side = int((across - 0.17) / 2 / GRID + 1e-6) * GRID
+
+    def contacts(layer, pitch, margin):
+        count, offset = fit(length, 0.17, pitch, margin)
+        if vertical:
+            cuts(layer, x1 + side, y1 + offset, 0.17, count, pitch, True)
+        else:
+            cuts(layer, x1 + offset, y1 + side, 0.17, count, pitch, False)
+
+    contacts(LICON, 0.34, 0.12)
+    if metal:
+        contacts(MCON, 0.36, 0.06)
+        box(MET1, x1, y1, x2, y2)
+
+
+def mim(x, y, w, l):
+    """MIM unit: capm and met4 top plate from (x, y), via3 array, met3 bottom plate drawn apart."""
+    box(CAPM, x, y, x + w, y + l)
+    box(MET4, x, y, x + w, y + l)
+    nx, ox = fit(w, 0.2, 0.4, 0.14)
+    ny, oy = fit(l, 0.2, 0.4, 0.14)
+    for i in range(nx):
+        cuts(VIA3, x + ox + i * 0.4, y + oy, 0.2, ny, 0.4, True)
+
+
+# OTA slice
+
+SLICE = 46.0
+PITCH = 0.8
+
+# rows, bottom up
+Y_VSS = 0.5          # p-tap row and vss bus under the NMOS row
+Y_NMOS = 1.5
+Y_C = 5.8            # channel C, over the NMOS row
+Y_RING_LOW = 10.6    # p-tap row under the input wells
+Y_INPUT = 11.69
+Y_RING_HIGH = 22.7
+Y_B = 23.9           # channel B, between the input wells and the PMOS row
+Y_VDD_TAP = 31.9
+Y_PMOS = 32.81
+Y_A = 37.1           # channel A, over the PMOS row
+
+# met2 tracks of each channel, bottom up
+CHANNELS = ((Y_C, ("vcasn", "vbn", "foldp", "foldn", "mirror_c", "out")),
+            (Y_B, ("in", "vcm", "bp", "lp", "source", "mirror_b", "loadd", "loado",
+                   "ntail", "vdd")),
+            (Y_A, ("vcasp", "mirror_a", "vtail", "vtailq")))
+SHARED = ("vcasn", "vbn", "in", "vcm", "bp", "lp", "vdd", "vcasp", "vtail", "vtailq")
+
+# each track is drawn at the end, across every via placed on it
+tracks = {}
+for base, names in CHANNELS:
+    for n, shared in enumerate(names):
+        if shared in SHARED:
+            tracks[shared] = (base + n * PITCH, [])
+
+
+def drop(x, from_y, track, width=0.23):
+    """Met1 strap from a device terminal to a met2 track, with its via."""
+    y = tracks[track][0]
+    strap(MET1, x, from_y, x, y, width)
+    via1(x, y)
+    tracks[track][1].append(x)
+
+
+def land(x, track):
+    """Via2 from a met3 riser onto a met2 track."""
+    via2(x, tracks[track][0])
+    tracks[track][1].append(x)
+
+
+def draw_tracks():
+    for y, xs in tracks.values():
+        strap(MET2, min(xs) - 0.3, y, max(xs) + 0.3, y)
+
+
+def ota(x0, name, inp, inn, out, tail):
+    for base, names in CHANNELS:
+        for n, local in enumerate(names):
+            if local not in SHARED:
+                tracks[f"{name}/{local}"] = (base + n * PITCH, [])
+
+    def net(local):
+        return f"{name}/{local}"
+
+    # PMOS row in the vdd well
+    t_s, t_d, t_g, t_head = mos(x0 + 1.5, Y_PMOS, 2, 8, "p")
+    tc_s, tc_d, tc_g, tc_head = mos(x0 + 11.08, Y_PMOS, 2, 2, "p")
+    ldc_s, ldc_d, ldc_g, ldc_head = mos(x0 + 14.66, Y_PMOS, 2, 2, "p")
+    ld_s, ld_d, ld_g, ld_head = mos(x0 + 18.24, Y_PMOS, 3, 10, "p")
+    lo_s, lo_d, lo_g, lo_head = mos(x0 + 29.82, Y_PMOS, 3, 10, "p")
+    loc_s, loc_d, loc_g, loc_head = mos(x0 + 41.4, Y_PMOS, 2, 2, "p")
+
+    # PMOS gates up to channel A
+    drop(t_g, t_head, tail, 0.29)
+    for gate, head in ((tc_g, tc_head), (ldc_g, ldc_head), (loc_g, loc_head)):
+        drop(gate, head, "vcasp", 0.29)
+    drop(ld_g, ld_head, net("mirror_a"), 0.29)
+    drop(lo_g, lo_head, net("mirror_a"), 0.29)
+
+    # PMOS sources and drains down to channel B, vdd sources through the well tap
+    strap_end = Y_PMOS + 0.1
+    for pin in (t_s, ld_s, lo_s):
+        drop(pin, strap_end, "vdd")
+        mcon(pin, Y_VDD_TAP + 0.205)
+    label(MET1, t_s, Y_VDD_TAP + 0.205, "vdd")
+    drop(t_d, strap_end, net("ntail"))
+    drop(tc_s, strap_end, net("ntail"))
+    drop(tc_d, strap_end, net("source"))
+    drop(ldc_s, strap_end, net("loadd"))
+    drop(ld_d, strap_end, net("loadd"))
+    drop(ldc_d, strap_end, net("mirror_b"))
+    drop(lo_d, strap_end, net("loado"))
+    drop(loc_s, strap_end, net("loado"))
+    drop(loc_d, strap_end, out)
+
+    # input pair, each device in its own well with its own n-tap; gates to the ring
+    pins = []
+    for well_x, bulk in ((x0 + 19.5, inp), (x0 + 23.76, inn)):
+        box(NWELL, well_x, Y_INPUT - 0.18, well_x + 2.85, Y_INPUT + 10.18)
+        tap_x = well_x + 0.18
+        tap(tap_x, Y_INPUT, tap_x + 0.41, Y_INPUT + 10, "n", metal=True)
+        drop(tap_x + 0.205, Y_INPUT + 9, bulk)
+        label(MET1, tap_x + 0.205, Y_INPUT + 5, bulk)
+        s, d, g, head = mos(well_x + 1.38, Y_INPUT, 10, 1, "p")
+        strap(MET1, g, head, g, Y_RING_HIGH + 0.35, 0.29)
+        mcon(g, Y_RING_HIGH + 0.205)
+        pins.append((s, d))
+    (p_s, p_d), (n_s, n_d) = pins
+    drop(p_s, Y_INPUT + 9, net("source"))
+    drop(n_s, Y_INPUT + 9, net("source"))
+    label(MET1, p_s, Y_INPUT + 5, net("source"))
+    drop(p_d, Y_INPUT + 1, net("foldp"))
+    drop(n_d, Y_INPUT + 1, net("foldn"))
+
+    # p-tap ring around the input wells; its lower row runs the full width
+    ring_left, ring_right = x0 + 18.59, x0 + 27.52
+    tap(ring_left, Y_RING_HIGH, ring_right, Y_RING_HIGH + 0.41, "p")
+    for column in (ring_left, x0 + 22.85, ring_right - 0.41):
+        tap(column, Y_RING_LOW + 0.41, column + 0.41, Y_RING_HIGH, "p")
+
+    # NMOS row over the vss tap row
+    cp_s, cp_d, cp_g, cp_head = mos(x0 + 7.5, Y_NMOS, 2, 2, "n")
+    sp_s, sp_d, sp_g, sp_head = mos(x0 + 11.08, Y_NMOS, 3, 10, "n")
+    sn_s, sn_d, sn_g, sn_head = mos(x0 + 22.66, Y_NMOS, 3, 10, "n")
+    cn_s, cn_d, cn_g, cn_head = mos(x0 + 34.24, Y_NMOS, 2, 2, "n")
+
+    drop(cp_g, cp_head, "vcasn", 0.29)
+    drop(cn_g, cn_head, "vcasn", 0.29)
+    drop(sp_g, sp_head, "vbn", 0.29)
+    drop(sn_g, sn_head, "vbn", 0.29)
+
+    strap_end = Y_NMOS + 0.5
+    drop(cp_s, strap_end, net("foldp"))
+    drop(sp_d, strap_end, net("foldp"))
+    drop(sn_d, strap_end, net("foldn"))
+    drop(cn_s, strap_end, net("foldn"))
+    drop(cp_d, strap_end, net("mirror_c"))
+    drop(cn_d, strap_end, net("out"))
+
+    # fold sink sources tie the vss bus to the lower ring row
+    for pin in (sp_s, sn_s):
+        strap(MET1, pin, Y_VSS, pin, Y_RING_LOW + 0.35)
+        mcon(pin, Y_RING_LOW + 0.205)
+
+    # mirror and output between channels on met3
+    mirror_x = x0 + 12.0
+    strap(MET3, mirror_x, tracks[net("mirror_c")][0], mirror_x, tracks[net("mirror_a")][0])
+    for local in ("mirror_c", "mirror_b", "mirror_a"):
+        land(mirror_x, net(local))
+    out_x = x0 + 38.0
+    strap(MET3, out_x, tracks[net("out")][0], out_x, tracks[out][0])
+    land(out_x, net("out"))
+    land(out_x, out)
+
+    # port labels on the gate straps
+    label(MET1, t_g, t_head + 1.0, tail)
+    label(MET1, tc_g, tc_head + 1.0, "vcasp")
+    label(MET1, sp_g, sp_head + 0.5, "vbn")
+    label(MET1, cp_g, cp_head + 0.5, "vcasn")
+
+
+# OTA row, left to right; OTA2 and OTA4 set f0 together, so they sit side by side
+for index, (name, inp, inn, out, tail) in enumerate((
+        ("xota1", "in", "vcm", "bp", "vtail"),
+        ("xota2", "bp", "vcm", "lp", "vtail"),
+        ("xota4", "vcm", "lp", "bp", "vtail"),
+        ("xota3", "vcm", "bp", "bp", "vtailq"))):
+    ota(index * SLICE, name, inp, inn, out, tail)
+row_right = 4 * SLICE
+
+# vdd well and its tap row, vss tap row, lower ring row
+box(NWELL, 0.6, Y_VDD_TAP - 0.18, row_right - 0.6, 36.5)
+tap(0.8, Y_VDD_TAP, row_right - 0.8, Y_VDD_TAP + 0.41, "n")
+tap(0.5, Y_VSS, row_right - 0.5, Y_VSS + 0.41, "p", metal=True)
+tap(0.5, Y_RING_LOW, row_right - 0.5, Y_RING_LOW + 0.41, "p")
+label(MET1, 1.0, Y_VSS + 0.205, "vss")
+
+
+# capacitor array, C1 C2 C1 C2 over C2 C1 C2 C1 so that a gradient cancels in Cbp/Clp
+C1 = (22.36, 22.265)
+C2 = (22.36, 22.36)
+GAP = 3.0
+ARRAY_X = 40.0
+UPPER_ROW = -4.5                       # top edge of the upper row
+LOWER_ROW = UPPER_ROW - 22.36 - GAP    # top edge of the lower row
+BP_BUS = -2.5
+LP_BUS = LOWER_ROW - 22.36 - 2.0
+BP_RISER = 60.0
+LP_RISER = 36.5
+
+units = {}
+for column in range(4):
+    x = ARRAY_X + column * (22.36 + GAP)
+    for row, top_edge, size in (("upper", UPPER_ROW, C1 if column % 2 == 0 else C2),
+                                ("lower", LOWER_ROW, C2 if column % 2 == 0 else C1)):
+        mim(x, top_edge - size[1], *size)
+        units[row, column] = (x, top_edge - size[1], top_edge)
+array_right = ARRAY_X + 4 * 22.36 + 3 * GAP
+
+# bottom plates: one met3 sheet, tied to the vss bus along its top edge
+box(MET3, ARRAY_X - 0.14, LOWER_ROW - 22.36 - 0.14, array_right + 0.14, Y_VSS + 0.7)
+for n in range(16):
+    x, y = ARRAY_X + 1.0 + n * 6.0, Y_VSS + 0.205
+    via1(x, y)
+    via2(x + 0.6, y)
+    box(MET2, x - 0.16, y - 0.185, x + 0.785, y + 0.185)
+
+# top plate buses, bp above the array and lp below, with their risers to channel B
+strap(MET4, ARRAY_X + 10.0, BP_BUS, array_right + GAP / 2 + 0.5, BP_BUS)
+strap(MET4, LP_RISER - 0.5, LP_BUS, array_right - 22.36 - GAP / 2 + 0.5, LP_BUS)
+for x, bus_y, net in ((BP_RISER, BP_BUS, "bp"), (LP_RISER, LP_BUS, "lp")):
+    y = tracks[net][0]
+    strap(MET4, x, bus_y, x, y + 1.1)
+    land(x, net)
+    strap(MET3, x, y, x, y + 0.9)
+    via3(x, y + 0.9)
+    label(MET4, x, bus_y, net)
+
+
+# top plate straps
+def strap_up(row, column):
+    """Straight up from the top edge to the bp bus."""
+    x, bottom, top_edge = units[row, column]
+    strap(MET4, x + 11.18, top_edge, x + 11.18, BP_BUS)
+
+
+def strap_down(row, column):
+    """Straight down from the bottom edge to the lp bus."""
+    x, bottom, top_edge = units[row, column]
+    strap(MET4, x + 11.18, LP_BUS, x + 11.18, bottom)
+
+
+def strap_side(row, column, side, bus_y):
+    """Out of one side into the column gap, then along the gap to a bus."""
+    x, bottom, top_edge = units[row, column]
+    middle = round((bottom + top_edge) / 2 / GRID) * GRID
+    if side == "left":
+        edge, gap_x, corner = x, x - GAP / 2, x - GAP / 2 - 0.5
+    else:
+        edge, gap_x, corner = x + 22.36, x + 22.36 + GAP / 2, x + 22.36 + GAP / 2 + 0.5
+    strap(MET4, edge, middle, corner, middle)
+    strap(MET4, gap_x, middle, gap_x, bus_y)
+
+
+strap_up("upper", 0)                        # C1
+strap_up("upper", 2)                        # C1
+strap_side("lower", 1, "right", BP_BUS)     # C1
+strap_side("lower", 3, "right", BP_BUS)     # C1
+strap_down("lower", 0)                      # C2
+strap_down("lower", 2)                      # C2
+strap_side("upper", 1, "left", LP_BUS)      # C2
+strap_side("upper", 3, "left", LP_BUS)      # C2
+
+draw_tracks()
+layout.write(sys.argv[1])
