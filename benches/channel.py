@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -291,6 +292,7 @@ def bench_function(corner):
 
 NODE_HZ = 100e3
 CORE_DECK = ROOT / "benches" / "core.sp"
+CHANNEL_PATH = ROOT / "cells" / "bpf_channel.spice"
 
 
 def node_capacitance_pf(admittance_v):
@@ -382,7 +384,7 @@ def _parameter(words, key):
 
 
 def input_pair(cells):
-    """The bulk-driven pair of ota_bd: well port -> (source node, source area in um2)."""
+    """The bulk-driven pair of ota_bd: well port -> (source node, source area in um2, device name)."""
     ota_ports, ota_lines = cells["ota_bd"]
     pair = {}
     for line in ota_lines:
@@ -394,7 +396,7 @@ def input_pair(cells):
             area = _parameter(words, "as")
             if area is None:
                 raise BenchError(f"the {nodes[3]} device of ota_bd has no source area")
-            pair[nodes[3]] = (nodes[2], float(area))
+            pair[nodes[3]] = (nodes[2], float(area), words[0].lower())
     if sorted(pair) != ["inn", "inp"]:
         raise BenchError("ota_bd has no bulk-driven pair on inp and inn")
     return pair
@@ -403,9 +405,21 @@ def input_pair(cells):
 SIGNAL_WELLS = ("in", "vcm", "bp", "lp")
 
 
+class InputDevice(NamedTuple):
+    """One bulk-driven input device, named from the top of the bench."""
+    emitter: str    # the pair's source node, where the PNP's emitter goes
+    well: str
+    area: float     # of the diffusion on the pair's source, um2
+    device: str     # the kit device's instance path
+    junction: str   # ibs or ibd, whichever faces the pair's source
+
+    def probe(self, quantity):
+        return f"@m.{self.device}.msky130_fd_pr__pfet_01v8[{quantity}]"
+
+
 def input_pair_sources(netlist_text, channel_text, schematic_text):
-    """Each bulk-driven input device of the core as (emitter node, well node, source area in um2), named from the
-    top of the bench, where the channel is instance Xch. A node that the simulated core does not have is an error,
+    """Each bulk-driven input device of the core as an InputDevice, named from the top of the bench, where the
+    channel is instance Xch. A node that the simulated core does not have is an error,
     because ngspice would make a new floating node of it and the PNP would steal nothing.
 
     A hierarchical core is read through its ota_bd instances. An extracted core is flat, so there each PMOS whose
@@ -435,11 +449,11 @@ def input_pair_sources(netlist_text, channel_text, schematic_text):
             raise BenchError("the schematic has no bpf_core")
         schematic_ports, schematic_lines = schematic["bpf_core"]
         schematic_nets = dict(zip(schematic_ports, core_line[1:-1]))
-        expected = sorted(well for _, well, _ in
+        expected = sorted(device.well for device in
                           _hierarchical_pairs(schematic, schematic_lines, schematic_nets, instance, in_channel))
-        if sorted(well for _, well, _ in found) != expected:
-            raise BenchError(f"the simulated core has input devices on the wells {sorted(w for _, w, _ in found)}, "
-                             f"the schematic on {expected}")
+        wells = sorted(device.well for device in found)
+        if wells != expected:
+            raise BenchError(f"the simulated core has input devices on the wells {wells}, the schematic on {expected}")
     if len(found) != 8:
         raise BenchError(f"expected four OTAs with two input devices each in bpf_core, found {len(found)} devices")
     return found
@@ -456,10 +470,11 @@ def _hierarchical_pairs(cells, core_lines, core_nets, instance, in_channel):
         if words[-1].lower() != "ota_bd":
             continue
         nets = dict(zip(ota_ports, words[1:-1]))
-        for side, (source, area) in sorted(pair.items()):
+        for side, (source, area, device) in sorted(pair.items()):
             well = nets[side]
             well = in_channel(core_nets[well]) if well in core_nets else f"xch.{instance}.{well}"
-            found.append((f"xch.{instance}.{words[0]}.{source}", well, area))
+            path = f"xch.{instance}.{words[0]}".lower()
+            found.append(InputDevice(f"{path}.{source}", well, area, f"{path}.{device}", "ibs"))
     return found
 
 
@@ -487,7 +502,8 @@ def _flat_pairs(core_ports, core_lines, core_nets, instance, in_channel):
         area = _parameter(words, "as" if net == source else "ad")
         if area is None:
             raise BenchError(f"{words[0]} (well {well}) has no area on its pair-source terminal")
-        found.append((f"xch.{instance}.{net}", in_channel(core_nets[well]), float(area)))
+        found.append(InputDevice(f"xch.{instance}.{net}", in_channel(core_nets[well]), float(area),
+                                 f"xch.{instance}.{words[0]}".lower(), "ibs" if net == source else "ibd"))
     return found
 
 
@@ -497,11 +513,11 @@ def core_schematic():
 
 def pnp_lines(corner, collector="0"):
     """Bench-only vertical PNPs: emitter at each input device's source, base at its well, collector at vss."""
-    channel_text = (ROOT / "cells" / "bpf_channel.spice").read_text()
     lines = []
-    pairs = input_pair_sources(corner.netlist.read_text(), channel_text, core_schematic())
-    for index, (emitter, well, area) in enumerate(pairs):
-        lines.append(f"Xpnp{index} {collector} {well} {emitter} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
+    pairs = input_pair_sources(corner.netlist.read_text(), CHANNEL_PATH.read_text(), core_schematic())
+    for index, device in enumerate(pairs):
+        lines.append(f"Xpnp{index} {collector} {device.well} {device.emitter} {PNP} "
+                     f"m={device.area / PNP_EMITTER_UM2:.3f}")
     return "\n".join(lines)
 
 
@@ -601,59 +617,69 @@ def well_swing(corner, code, qcode):
 
 
 def bench_junction(corner):
-    """Leak of the input pair to the well and the substrate at code 31, with the wells at the signal peak.
+    """Leak of each input device to its well and the substrate at code 31, with the wells at the signal peak.
 
     The largest well swing of normal operation is on bp and lp at Q code 3, where the band-pass gain of 3 turns the
-    50 mVpp input into about 75 mV peak. The bench measures that peak at this corner and moves each well of a
-    replica by it, both ways. The replica of ota_bd sits on the channel's bias lines with its wells on sources, so
-    the well current is read directly, and the PNPs' collectors return through an ammeter. The tail is read from a
-    copy of the tail stack."""
+    50 mVpp input into about 75 mV peak. The bench measures that peak at this corner, then holds bp and lp on
+    sources and moves in, bp and lp by it, one at a time and both ways, in DC operating points of the whole channel.
+    Each pair has one moving well and one on vcm, so these six points hold every pair at both peaks. The PNPs sit
+    on the simulated core with an ammeter at each emitter, and the device's own junction current is read by name."""
     peak = well_swing(corner, 31, 3)
     if not INPUT_PEAK < peak < 0.5:
         raise BenchError(f"the well swing of {peak * 1e3:.1f} mV peak is out of reason")
-    body = "\n".join([
-        ota_definition(corner),
-        "Vwp wp 0 dc 0.75",
-        "Vwn wn 0 dc 0.75",
-        "Vjout jout 0 dc 0.75",
-        "Xjun wp wn jout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
-        "Xtail tcas xch.vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-        "Xtcas tdrain xch.vcasp tcas vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-        "Vtail tdrain 0 dc 0.8",
-        junction_pnps(corner),
-        ".control",
-    ])
-    lines = []
-    for index, (plus, minus) in enumerate(((peak, 0), (-peak, 0), (0, peak), (0, -peak))):
-        lines += [f"alter vwp dc = {0.75 + plus}", f"alter vwn dc = {0.75 + minus}", "op",
-                  f"print i(vwp) i(vwn) i(vsubp) i(vsubn) i(vtail) > junction{index}.txt"]
-    body += "\n" + "\n".join(lines + [".endc"])
-    simulate(corner, "junction", channel_deck(corner, "junction", 31, 0, stimulus="dc 0.75", body=body))
-    worst = None
-    for index in range(4):
+    devices = input_pair_sources(corner.netlist.read_text(), CHANNEL_PATH.read_text(), core_schematic())
+    lines = ["Vholdbp xch.bp 0 dc 0.75", "Vholdlp xch.lp 0 dc 0.75"]
+    for index, device in enumerate(devices):
+        lines += [f"Vemit{index} {device.emitter} emit{index} dc 0",
+                  f"Xjpnp{index} 0 {device.well} emit{index} {PNP} m={device.area / PNP_EMITTER_UM2:.3f}"]
+    probes = []
+    for index, device in enumerate(devices):
+        probes += [f"i(vemit{index})", device.probe(device.junction), device.probe("id")]
+    lines.append(".control")
+    held = {"vin": VCM, "vholdbp": VCM, "vholdlp": VCM}
+    cases = [(source, sign * peak) for source in held for sign in (1, -1)]
+    for index, (moved, offset) in enumerate(cases):
+        lines += [f"alter {source} dc = {level + (offset if source == moved else 0):.5f}"
+                  for source, level in held.items()]
+        lines += ["op", f"print {' '.join(probes)} > junction{index}.txt"]
+    lines.append(".endc")
+    simulate(corner, "junction", channel_deck(corner, "junction", 31, 3, stimulus=f"dc {VCM}",
+                                              body="\n".join(lines)))
+    worst = {}
+    for index in range(len(cases)):
         values = _printed_values(wrdata_file(corner, f"junction{index}.txt"))
-        tail = values["i(vtail)"]
-        if not tail > 0:
-            raise BenchError(f"the tail copy carries no current ({tail:g} A)")
-        # the well source sinks what the well and the PNP base draw, the collector ammeter what the substrate takes
-        for side in ("p", "n"):
-            leak = (values[f"i(vw{side})"] + values[f"i(vsub{side})"]) / tail
-            worst = leak if worst is None else max(worst, leak)
+        for leak, tail, well in junction_leaks(devices, values):
+            name = well.split(".")[-1]
+            if name not in worst or leak > worst[name][0]:
+                worst[name] = (leak, tail)
     print(f"well_peak_mv = {peak * 1e3:.2f}")
-    print(f"itail_na = {tail * 1e9:.3f}")
-    print(f"leak_pct = {worst * 100:.4f}")
+    print(f"itail_na = {min(tail for _, tail in worst.values()) * 1e9:.3f}")
+    for name in SIGNAL_WELLS:
+        print(f"leak_{name}_pct = {worst[name][0] * 100:.4f}")
+    print(f"leak_pct = {max(leak for leak, _ in worst.values()) * 100:.4f}")
 
 
-def junction_pnps(corner):
-    """PNPs at the replica's input devices, collectors through their own ammeters."""
-    text = corner.netlist.read_text()
-    if ota_definition(corner):
-        text += "\n" + (ROOT / "cells" / "ota_bd.spice").read_text()
-    lines = ["Vsubp subp 0 dc 0", "Vsubn subn 0 dc 0"]
-    for port, (source, area) in sorted(input_pair(subcircuits(text)).items()):
-        side = port[-1]
-        lines.append(f"Xjpnp{side} sub{side} w{side} xjun.{source} {PNP} m={area / PNP_EMITTER_UM2:.3f}")
-    return "\n".join(lines)
+def junction_leaks(devices, values):
+    """(leak, tail in A, well) of every input device: its junction plus PNP emitter current over its pair's tail,
+    which is the sum of both devices' drain currents."""
+    def value(name):
+        if name.lower() not in values:
+            raise BenchError(f"{name} was not printed")
+        return values[name.lower()]
+
+    tails = {}
+    for device in devices:
+        tails[device.emitter] = tails.get(device.emitter, 0) + abs(value(device.probe("id")))
+    if any(sum(1 for other in devices if other.emitter == emitter) != 2 for emitter in tails):
+        raise BenchError("every pair source must feed exactly two input devices")
+    found = []
+    for index, device in enumerate(devices):
+        tail = tails[device.emitter]
+        if not tail > 0:
+            raise BenchError(f"the pair at {device.emitter} carries no current")
+        leak = (value(device.probe(device.junction)) + value(f"i(vemit{index})")) / tail
+        found.append((leak, tail, device.well))
+    return found
 
 
 def _printed_values(path):

@@ -35,11 +35,15 @@ def test_code_levels_reject_missing_codes(code, qcode):
 def test_pnps_land_on_the_pair_sources():
     found = channel.input_pair_sources(PAIRS, CHANNEL, PAIRS)
     assert len(found) == 8
-    assert ("xch.xcore.xota1.sp", "in", 1.16) in found
-    assert ("xch.xcore.xota1.sn", "vcm", 2.32) in found
-    assert ("xch.xcore.xota3.sn", "xch.bp", 2.32) in found
-    assert ("xch.xcore.xota4.sn", "xch.lp", 2.32) in found
-    assert ("xch.xcore.xota2.sp", "xch.bp", 1.16) in found
+    places = [(device.emitter, device.well, device.area) for device in found]
+    assert ("xch.xcore.xota1.sp", "in", 1.16) in places
+    assert ("xch.xcore.xota1.sn", "vcm", 2.32) in places
+    assert ("xch.xcore.xota3.sn", "xch.bp", 2.32) in places
+    assert ("xch.xcore.xota4.sn", "xch.lp", 2.32) in places
+    assert ("xch.xcore.xota2.sp", "xch.bp", 1.16) in places
+    first = next(device for device in found if device.well == "in")
+    assert first.device == "xch.xcore.xota1.xinp"
+    assert first.probe(first.junction) == "@m.xch.xcore.xota1.xinp.msky130_fd_pr__pfet_01v8[ibs]"
 
 
 def test_pnps_fail_when_ota_bd_is_missing():
@@ -64,13 +68,17 @@ def test_pnps_fail_without_source_area():
 def test_pnps_land_on_a_flat_core():
     found = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
     assert len(found) == 8
-    assert ("xch.xcore.xota1_source", "in", 2.9) in found
-    assert ("xch.xcore.xota1_source", "vcm", 2.9) in found
-    # drain and source swapped: the shared terminal and its area still win
-    assert ("xch.xcore.xota2_source", "vcm", 3.1) in found
-    assert ("xch.xcore.xota4_source", "xch.lp", 3.5) in found
-    assert sorted(well for _, well, _ in found) == sorted(well for _, well, _ in
-                                                          channel.input_pair_sources(PAIRS, CHANNEL, PAIRS))
+    places = [(device.emitter, device.well, device.area) for device in found]
+    assert ("xch.xcore.xota1_source", "in", 2.9) in places
+    assert ("xch.xcore.xota1_source", "vcm", 2.9) in places
+    assert ("xch.xcore.xota4_source", "xch.lp", 3.5) in places
+    # drain and source swapped: the shared terminal, its area and its junction still win
+    swapped = next(device for device in found if device.device == "xch.xcore.x3")
+    assert (swapped.emitter, swapped.well, swapped.area, swapped.junction) == \
+        ("xch.xcore.xota2_source", "vcm", 3.1, "ibd")
+    assert next(device for device in found if device.device == "xch.xcore.x2").junction == "ibs"
+    assert sorted(device.well for device in found) == sorted(device.well for device in
+                                                             channel.input_pair_sources(PAIRS, CHANNEL, PAIRS))
 
 
 def test_flat_core_with_a_missing_input_device_fails():
@@ -171,3 +179,48 @@ def test_core_deck_without_a_title_fails(tmp_path):
     text = "\n".join(channel.CORE_DECK.read_text().splitlines()[1:])
     with pytest.raises(channel.BenchError, match="title"):
         channel.core_deck_text(_corner(tmp_path), text)
+
+
+# Junction leak
+
+def _printed(leaks, currents):
+    values = {}
+    for index, device in enumerate(channel.input_pair_sources(FLAT, CHANNEL, PAIRS)):
+        values[device.probe(device.junction).lower()] = leaks[index]
+        values[f"i(vemit{index})"] = 0.0
+        values[device.probe("id").lower()] = currents[index]
+    return values
+
+
+def test_junction_leak_over_the_pair_tail():
+    devices = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
+    leaks = [0.0] * 8
+    currents = [5e-9] * 8
+    currents[3] = -5e-9    # a swapped device reads its drain current negative
+    leaks[2] = 0.1e-9      # 1 % of OTA2's 10 nA
+    found = channel.junction_leaks(devices, _printed(leaks, currents))
+    leak, tail, well = max(found)
+    assert leak == pytest.approx(0.01)
+    assert tail == pytest.approx(10e-9)
+    assert well == "xch.bp"
+    # a reverse-biased junction reads negative and is never the worst
+    leaks[2] = -0.1e-9
+    leaks[6] = 0.05e-9
+    leak, _, well = max(channel.junction_leaks(devices, _printed(leaks, currents)))
+    assert (leak, well) == (pytest.approx(0.005), "vcm")
+
+
+def test_junction_leak_with_a_missing_probe_fails():
+    devices = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
+    values = _printed([0.0] * 8, [5e-9] * 8)
+    del values["i(vemit5)"]
+    with pytest.raises(channel.BenchError, match="vemit5"):
+        channel.junction_leaks(devices, values)
+
+
+def test_junction_leak_with_a_dead_pair_fails():
+    devices = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
+    currents = [5e-9] * 8
+    currents[0] = currents[1] = 0.0
+    with pytest.raises(channel.BenchError, match="no current"):
+        channel.junction_leaks(devices, _printed([0.0] * 8, currents))
