@@ -348,13 +348,16 @@ for column in range(4):
         units[row, column] = (x, top_edge - size[1], top_edge)
 array_right = ARRAY_X + 4 * 22.36 + 3 * GAP
 
-# bottom plates: one met3 sheet, tied to the vss bus along its top edge
-box(MET3, ARRAY_X - 0.14, LOWER_ROW - 22.36 - 0.14, array_right + 0.14, Y_VSS + 0.7)
-for n in range(16):
-    x, y = ARRAY_X + 1.0 + n * 6.0, Y_VSS + 0.205
-    via1(x, y)
-    via2(x + 0.6, y)
-    box(MET2, x - 0.16, y - 0.185, x + 0.785, y + 0.185)
+# bottom plates: one met3 sheet, tied to the vss bus by two narrow straps in the column
+# gaps. The straps are 0.3 wide to stay 1.34 from capm, and the sheet stops at the
+# array's edge so that the bp bus above it does not load bp with more plate area than lp.
+box(MET3, ARRAY_X - 0.14, LOWER_ROW - 22.36 - 0.14, array_right + 0.14, UPPER_ROW + 0.14)
+for column in (1, 3):
+    x, y = ARRAY_X + column * (22.36 + GAP) - GAP / 2, Y_VSS + 0.205
+    strap(MET3, x, UPPER_ROW, x, y, 0.3)
+    via2(x, y)
+    via1(x - 0.6, y)
+    box(MET2, x - 0.76, y - 0.185, x, y + 0.185)
 
 # top plate buses, bp above the array and lp below, with their risers to channel B
 strap(MET4, ARRAY_X + 10.0, BP_BUS, array_right + GAP / 2 + 0.5, BP_BUS)
