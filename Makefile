@@ -41,7 +41,7 @@ crossings: setup layout
 	      | tee -a build/crossings.log; done; done
 	@! grep -q '^FAILED' build/crossings.log
 
-layout: build/gds/bpf_core.gds
+layout: setup build/gds/bpf_core.gds
 
 build/gds/bpf_core.gds: layout/bpf_core.py cells/bpf_core.spice cells/ota_bd.spice
 	@mkdir -p build/gds
@@ -63,6 +63,8 @@ setup:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed; the project needs it"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed; the project needs it"; exit 1; }
+	@for tool in magic netgen; do command -v $$tool >/dev/null || { echo "$$tool is not installed; the project needs it"; exit 1; }; done
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
 
 clean:
 	rm -rf build

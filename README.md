@@ -33,34 +33,57 @@ Twelve such channels are meant to share one bias tree.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn yet), from one run of
-`signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C) and, for the junction
-row, of `signoff run signoff/junction.toml`. The mismatch rows take 20 fixed-seed samples.
+Each figure names the netlist that it comes from. "Extracted" figures simulate bpf_core from its drawn layout
+(Magic's extraction with wiring capacitance) and the other blocks from their schematics with estimated wire loads,
+in one run of `signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C) and, for the
+junction row, of `signoff run signoff/junction.toml`. "Schematic" figures are from the same configuration's run
+before the core was drawn, with 150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed
+samples.
 
-| Row | Limit | Typical | Worst over corners | Bench |
-|---|---|---|---|---|
-| Centre frequency after trim | 915.8 to 992.2 Hz | 954.5 Hz | 945.3 Hz (slow_cold), 964.1 Hz (fast_hot_lowvdd_caphigh) | trim |
-| Same, across the mismatch run | 915.8 to 992.2 Hz | 940.9 to 965.8 Hz | (typical only) | trim |
-| Untrimmed f0 at code 0 | at most 870 Hz | 632.6 Hz | 754.4 Hz (slow_cold_caplow) | reach |
-| Untrimmed f0 at code 31 | at least 1050 Hz | 1395.1 Hz | 1183.8 Hz (fast_hot_lowvdd_caphigh) | reach |
-| Largest step between adjacent codes | at most 5 % | 3.09 % | 3.47 % (slow_cold), 3.81 % across mismatch | dac |
-| Smallest step between adjacent codes | at least 0 % | 2.55 % | 2.40 % (fast_hot), 2.37 % across mismatch | dac |
-| Q at Q code 0, trimmed | at most 1.2 | 1.019 | 1.023 (slow_cold_caplow) | q |
-| Q at Q code 3, trimmed | at least 2.8 | 2.957 | 2.879 (slow_cold) | q |
-| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 205.5 uVrms | 224.0 uVrms (fast_hot) | noise |
-| THD at 50 mVpp, Q code 0 | at most 1 % | 0.114 % | 0.147 % (slow_cold) | thd |
-| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW (100.9 nA) | (typical only) | power |
-| Power, stretch | at most 150 nW | 181.7 nW, missed | (typical only) | power |
-| Selectivity, tones at f0/8 and 8 f0 | at least 12 dB | 23.8 dB | 20.6 dB (fast_hot_lowvdd_caphigh) | function |
-| Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 87.1 deg | 86.6 deg (slow_cold_caplow) | stability |
-| Settling after a supply ramp, Q code 3 | at most 10 ms | 7.23 ms | 8.34 ms (fast_hot_lowvdd_caphigh) | startup |
-| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | -0.8 mV | -37.7 mV (fast_hot_lowvdd_caphigh, sample 4) | startup |
-| Input pair's loss to well and substrate at 70 C | at most 1 % | -0.019 % (tt, 1.62 V) | -0.016 % (sf, 1.98 V) | junction |
-| Model f0 against the transistors | at most 3 % | not built | | model |
+| Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst over corners | Bench |
+|---|---|---|---|---|---|
+| Centre frequency after trim | 915.8 to 992.2 Hz | 954.5 Hz | 956.8 Hz | 946.6 Hz (slow_cold_caplow), 967.1 Hz (fast_hot) | trim |
+| Same, across the mismatch run | 915.8 to 992.2 Hz | 940.9 to 965.8 Hz | 939.5 to 968.5 Hz | (typical only) | trim |
+| Untrimmed f0 at code 0 | at most 870 Hz | 632.6 Hz | 616.8 Hz | 733.3 Hz (slow_cold_caplow) | reach |
+| Untrimmed f0 at code 31 | at least 1050 Hz | 1395.1 Hz | 1360.5 Hz | 1157.4 Hz (fast_hot_lowvdd_caphigh) | reach |
+| Largest step between adjacent codes | at most 5 % | 3.09 % | 3.09 % | 3.47 % (slow_cold), 3.81 % across mismatch | dac |
+| Smallest step between adjacent codes | at least 0 % | 2.55 % | 2.55 % | 2.40 % (fast_hot), 2.37 % across mismatch | dac |
+| Q at Q code 0, trimmed | at most 1.2 | 1.019 | 1.024 | 1.028 (slow_cold_caplow) | q |
+| Q at Q code 3, trimmed | at least 2.8 | 2.957 | 2.981 | 2.900 (slow_cold) | q |
+| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 205.5 uVrms | 203.4 uVrms | 221.1 uVrms (fast_hot) | noise |
+| THD at 50 mVpp, Q code 0 | at most 1 % | 0.114 % | 0.118 % | 0.150 % (slow_cold) | thd |
+| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW | 185.9 nW (103.3 nA) | (typical only) | power |
+| Power, stretch | at most 150 nW | 181.7 nW, missed | 185.9 nW, missed | (typical only) | power |
+| Selectivity, tones at f0/8 and 8 f0 | at least 12 dB | 23.8 dB | 23.6 dB | 20.0 dB (fast_hot_lowvdd_caphigh) | function |
+| Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 87.1 deg | 86.9 deg | 86.4 deg (slow_cold_caplow) | stability |
+| Settling after a supply ramp, Q code 3 | at most 10 ms | 7.23 ms | 7.37 ms | 8.49 ms (fast_hot_lowvdd_caphigh) | startup |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | -0.8 mV | -0.8 mV | 52.2 mV (fast_hot, sample 4) | startup |
+| Cbp and Clp of the core deck against the channel's, code 16 | within 1 % | | -0.005 %, -0.003 % | -0.011 % (slow_cold_caplow) | nodes |
+| Input pair's loss to well and substrate at 70 C, wells at 76 mV peak | at most 1 % | | -0.0032 % (tt, 1.62 V) | 0.0042 % (sf, 1.98 V) | junction |
+| Model f0 against the transistors | at most 3 % | not built | not built | | model |
 
-A negative junction loss means the source-to-well junction is reverse biased, so the well feeds the pair a
-little leakage instead of taking current from it. The settling time is the last moment at which out, bp or lp
-leaves a 5 mV band around its final value. Open items stand in `signoff/pending`.
+At the typical corner the extracted core has Cbp = 4.376 pF and Clp = 4.325 pF, against 4.233 pF on both in the
+schematic, so the untrimmed f0 at code 16 falls from 954.5 Hz to 930.8 Hz and the trim picks code 17
+(doc/notes/extracted-core-capacitance.md). A negative junction loss means that the source-to-well junction is
+reverse biased, so the well feeds the pair a little leakage instead of taking current from it. The junction
+bench moves in, bp and lp by the largest well swing of normal operation, the peak of bp or lp at code 31 and Q
+code 3 for 50 mVpp in, which it measures at each corner. The settling time is the last moment at which out, bp or
+lp leaves a 5 mV band around its final value. Open items stand in `signoff/pending`. The crossings of the supply,
+temperature and process ranges are run outside CI and recorded in doc/crossings.md.
+
+## Layout
+
+The biquad core is drawn by `layout/bpf_core.py` (klayout.db, `make layout`) and is 183.3 by 94.4 um
+(17,295 um2). The four OTA slices sit in one row, OTA1, OTA2, OTA4 and OTA3 from left to right, so the two OTAs
+that set f0 are neighbours and are drawn alike. In each slice the tail, its cascode and the cascoded mirror share
+the vdd n-well at the top, the two input devices sit below it in their own n-wells (in, vcm, bp or lp) inside a
+p-tap ring at vss, and the fold sinks and NMOS cascodes run along the p-tap row at the bottom. Below the row, the
+eight MIM units form two rows of four, C1 C2 C1 C2 over C2 C1 C2 C1, with the bp bus above and the lp bus below.
+
+`signoff run signoff/core.toml` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS
+match of 56 devices and 11 ports, and Cbp/Clp of 1.010 to 1.014 on the extracted core against a limit of 1 +-2 %
+at typical, slow_cold and fast_hot. Its last line reads SIGNOFF PASS. The planted layout fault (one C2 unit's
+top-plate strap left off) fails LVS.
 
 ## Pins
 
@@ -79,26 +102,31 @@ leaves a 5 mV band around its final value. Open items stand in `signoff/pending`
 ## Use
 
 The project needs ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (installed
-by the Makefile when missing), and the sign-off command `signoff`, which judges every row. Only a run whose
+by the Makefile when missing), a Python with the klayout module (`$PYTHON_EXE`), Magic and netgen, and the
+sign-off command `signoff`, which judges every row and runs the DRC, extraction and LVS. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending` with its reason.
 
 ```
 make          # the channel at the typical corner: every row bench, figures printed
-make test     # the Python tests, then signoff run on signoff/channel.toml and signoff/junction.toml
+make test     # the Python tests, the layout, then signoff run on signoff/core.toml, channel.toml and junction.toml
 ```
 
-`.ci/run` calls `make test`. Other targets run corner sets while designing: `make slow`, `make fast`,
-`make extremes`, `make mc` (20 mismatch samples of the trim and the DAC) and `make blocks` (the block
-benches). `make trim-table` writes the trim procedure's ratio table from the typical transistor run.
+Both draw the core first (`make layout` writes build/gds/bpf_core.gds with the klayout module of `$PYTHON_EXE`).
+`.ci/run` calls `make test` and prints its wall time. Other targets run corner sets while designing: `make slow`,
+`make fast`, `make extremes`, `make mc` (20 mismatch samples of the trim and the DAC), `make blocks` (the block
+benches) and `make crossings` (every block deck and the trim, reach, q, thd, startup and stability benches at the
+ten crossing corners of benches/crossings.toml, outside CI). `make trim-table` writes the trim procedure's ratio
+table from the typical run.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: ota_bd, bpf_core, bias_tree, fdac, qdac, sf_buf, the top level bpf_channel and the wire-load estimate |
-| benches/ | block decks (ota, core, buffer, bias, dac, qratio) and `channel.py`, which runs the channel benches of the rows |
+| cells/ | one block a file, hand-written SPICE: ota_bd, bpf_core, bias_tree, fdac, qdac, sf_buf, the top level bpf_channel and the wire-load estimate outside the core |
+| layout/ | the klayout.db script that draws bpf_core |
+| benches/ | block decks (ota, core, buffer, bias, dac, qratio), `channel.py`, which runs the channel benches of the rows, and the crossings configuration with its report generator |
 | model/ | the trim procedure and its ratio table, the measurements, and the biquad's equations |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | the design review table, design notes and records of attempts at missed rows |
-| tests/ | pytest tests; `cases/` holds inputs written for them |
+| tests/ | pytest tests; `cases/` holds inputs written for them and `faults/` the planted-fault patches |
