@@ -59,6 +59,7 @@ def test_known_figures(tmp_path):
     assert buffer[-1] == "not working: vsd_margin_mv not positive"
     assert "**-12.5 not positive**" in buffer
     assert "Netlists: Schematic of sf_buf." in document.split("### buffer", 1)[1]
+    assert "simulates bpf_core from the extraction of its layout" in document
 
     # a crossing with no line at all
     assert table_row(document, "trim", "ff_cold_high")[-1] == "failed: no result in the log"
