@@ -37,8 +37,9 @@ crossings: setup layout
 	@mkdir -p build; : > build/crossings.log
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(BLOCK_BENCHES) $(CROSSING_BENCHES); do \
-	    { $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || echo "FAILED $$bench $$corner"; } 2>&1 \
-	      | tee -a build/crossings.log; done; done
+	    { $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	      || echo "FAILED $$bench $$corner"; } 2>&1 | tee -a build/crossings.log; done; done
+	$(PYTHON) benches/crossings_report.py build/crossings.log --run "make crossings" --output doc/crossings.md
 	@! grep -q '^FAILED' build/crossings.log
 
 layout: setup build/gds/bpf_core.gds
