@@ -68,8 +68,12 @@ schematic, so the untrimmed f0 at code 16 falls from 954.5 Hz to 930.8 Hz and th
 reverse biased, so the well feeds the pair a little leakage instead of taking current from it. The junction
 bench moves in, bp and lp by the largest well swing of normal operation, the peak of bp or lp at code 31 and Q
 code 3 for 50 mVpp in, which it measures at each corner. The settling time is the last moment at which out, bp or
-lp leaves a 5 mV band around its final value. Open items stand in `signoff/pending`. The crossings of the supply,
-temperature and process ranges are run outside CI and recorded in doc/crossings.md.
+lp leaves a 5 mV band around its final value. Open items stand in `signoff/pending`.
+
+The crossings of the supply, temperature and process ranges (sf and fs at both temperature and supply ends, ss
+hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
+doc/crossings.md. No row is missed there. The settle time is longest at ss, 70 C and 1.62 V, 9.40 ms against
+10 ms, and Q at Q code 3 is lowest at sf, 0 C and 1.98 V, 2.897.
 
 ## Layout
 
