@@ -39,7 +39,8 @@ crossings: setup layout
 	  for bench in $(BLOCK_BENCHES) $(CROSSING_BENCHES); do \
 	    { $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
 	      || echo "FAILED $$bench $$corner"; } 2>&1 | tee -a build/crossings.log; done; done
-	$(PYTHON) benches/crossings_report.py build/crossings.log --run "make crossings" --output doc/crossings.md
+	$(PYTHON) benches/crossings_report.py build/crossings.log --benches "$(BLOCK_BENCHES) $(CROSSING_BENCHES)" \
+	  --output doc/crossings.md
 	@! grep -q '^FAILED' build/crossings.log
 
 layout: setup build/gds/bpf_core.gds

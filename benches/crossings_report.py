@@ -10,12 +10,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-ROWS = "signoff/channel.toml"
 LOG = "build/crossings.log"
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
 HIDDEN = re.compile(r"^(.*) and (\d+) more$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+RESULT = re.compile(r"^(\S+) (\S+)( mismatch)?: (.*)$")
+LIMIT = re.compile(r"\(((?:at least|at most)[^)]*)\)")
+SAMPLE = re.compile(r" sample (\d+)")
 # A deck works when every headroom and every current it prints is positive
 HEADROOM = re.compile(r"^(vds|vsd)_|margin")
 CURRENT = re.compile(r"_na$")
@@ -35,14 +38,14 @@ also run hot at the low supply, and the fast corner cold at the high supply.
 """
 
 ROWS_TEXT = """\
-Each row is judged at every crossing with the limits of signoff/channel.limits.toml and signoff/channel.toml.
-Mismatch rows and rows held at named corners are left out. A figure is judged as printed by signoff sim, which
-rounds to five digits. A bench that failed, printed nothing or was cut short, a figure that is not a number, and a
-crossing that is missing from the log all count as failed.
+benches/crossings.toml includes signoff/channel.toml whole and adds only these corners, so `signoff sim` judges
+every row of the channel at each crossing, its mismatch rows over their samples too. The verdicts below are
+signoff's, copied from its output. A row that no run printed, a bench that failed, printed nothing or was cut
+short, and a crossing missing from the log are shown as failed.
 """
 
 BLOCKS_TEXT = """\
-The block decks have no rows of their own. A deck counts as working at a crossing when it ran and every headroom
+Most block decks have no rows of their own. A deck counts as working at a crossing when it ran and every headroom
 figure (vds_, vsd_ and margin) and every current (in nA) that it prints is positive. Figures that depend on the
 corner, such as the centre frequency of the core at its fixed bench currents, are printed for review.
 """
@@ -59,51 +62,42 @@ class Result:
         self.failure = None
         self.printed = False
         self.netlist = None
+        self.rows = {}
+        self.mismatch = None
 
 
-def load_config(path):
+def read_config(path, seen=None):
+    """A configuration with the files that it includes, lists added up."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen:
+        raise LogError(f"{path} is included twice")
+    seen.add(path)
     try:
-        config = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LogError(f"cannot read {path}: {error}") from None
-    corners = config.get("corner", [])
-    benches = config.get("bench", [])
-    if not corners or not benches:
-        raise LogError(f"{path} has no corners or no benches")
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    return corners, benches, drawn
+    merged = read_config(ROOT / data["include"], seen) if "include" in data else {}
+    for key in ("corner", "bench", "cell", "spec"):
+        merged[key] = merged.get(key, []) + data.get(key, [])
+    merged["own_corner"] = data.get("corner", [])
+    return merged
 
 
-def load_rows(path, benches):
-    """Limits of the rows that hold at every corner, by figure, included files first."""
-    def read(file, seen):
-        if file in seen:
-            return []
-        seen.add(file)
-        try:
-            data = tomllib.loads(file.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise LogError(f"cannot read {file}: {error}") from None
-        included = read(ROOT / data["include"], seen) if "include" in data else []
-        return included + data.get("spec", [])
-
-    rows = read(Path(path), set())
-    rows.sort(key=lambda row: benches.index(row["figure"].partition(".")[0])
-              if row["figure"].partition(".")[0] in benches else len(benches))
-    limits = {}
-    for row in rows:
-        if "samples" in row or "corners" in row or row.get("stretch"):
-            continue
-        bench, _, name = row["figure"].partition(".")
-        if bench not in benches:
-            continue
-        limit = limits.setdefault((bench, name), {"rows": [], "min": None, "max": None, "unit": row.get("unit", "")})
-        limit["rows"].append(row["name"])
-        if "min" in row:
-            limit["min"] = row["min"] if limit["min"] is None else max(limit["min"], row["min"])
-        if "max" in row:
-            limit["max"] = row["max"] if limit["max"] is None else min(limit["max"], row["max"])
-    return limits
+def load_config(path, bench_names):
+    config = read_config(path)
+    corners = config["own_corner"]
+    if not corners:
+        raise LogError(f"{path} has no corners of its own")
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    missing = [name for name in bench_names if name not in benches]
+    if missing:
+        raise LogError(f"{path} has no bench {', '.join(missing)}")
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    stretch = {row["name"] for row in config["spec"] if row.get("stretch")}
+    expected = {name: [row["name"] for row in config["spec"] if row["figure"].partition(".")[0] == name]
+                for name in bench_names}
+    return corners, [benches[name] for name in bench_names], drawn, stretch, expected
 
 
 def parse_figures(text, where):
@@ -155,19 +149,36 @@ def parse_log(text, benches, corners, source=LOG):
         if line.startswith("Not a sign-off."):
             if last is None:
                 raise LogError(f"{where}: 'Not a sign-off.' follows no bench")
-            last.netlist = line[len("Not a sign-off."):].split("; runs in")[0].strip()
+            last[1].netlist = line[len("Not a sign-off."):].split("; runs in")[0].strip()
             last = None
             continue
 
-        match = re.match(r"^(\S+) (\S+): (.*)$", line)
+        row = ROW.match(line)
+        if row:
+            if last is None:
+                raise LogError(f"{where}: a row verdict follows no bench")
+            corner, entry = last
+            if f" at {corner}" not in row[3]:
+                raise LogError(f"{where}: the verdict of {row[1]} is not at {corner}")
+            if row[1] in entry.rows:
+                raise LogError(f"{where}: a second verdict for {row[1]} at {corner}")
+            entry.rows[row[1]] = (row[2].strip(), row[3].strip())
+            continue
+
+        match = RESULT.match(line)
         if not match:
             raise LogError(f"{where}: cannot read {line!r}")
         entry = result(match[1], match[2], where)
+        if match[3]:
+            if last is None or last[1] is not entry:
+                raise LogError(f"{where}: a mismatch line before its bench's own")
+            entry.mismatch = match[4].strip()
+            continue
         if entry.printed:
             raise LogError(f"{where}: a second result for {match[1]} at {match[2]}")
         entry.printed = True
-        last = entry
-        rest = match[3].strip()
+        last = (match[2], entry)
+        rest = match[4].strip()
         if FIGURE.match(rest.split(", ")[0]):
             entry.figures, entry.hidden = parse_figures(rest, where)
         else:
@@ -189,55 +200,53 @@ def number(text):
     return values if all(math.isfinite(value) for value in values) else None
 
 
-def within(values, limit):
-    low, high = limit["min"], limit["max"]
-    return all((low is None or value >= low) and (high is None or value <= high) for value in values)
+def verdict(status, stretch=False):
+    """met, missed or failed, from signoff's status words; a stretch row gates nothing."""
+    if stretch and status.startswith("missed"):
+        return "stretch, missed"
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("missed"):
+        return "missed"
+    return "failed"
 
 
-def judge(bench, entry, limits, block):
-    """Status of one bench at one crossing, and its figures that missed a limit or are not positive."""
+def status_of(entry, block, stretch, expected):
+    """Status of one bench at one crossing, and its figures that are not positive."""
     if entry is None:
-        return "failed: no result in the log", {}
+        return "failed: no result in the log", set()
     if entry.failure:
-        return f"failed: {entry.failure}", {}
+        return f"failed: {entry.failure}", set()
     if not entry.figures:
-        return "failed: no figure printed", {}
-
-    problems, missed, weak = [], {}, []
-    for name, text in entry.figures.items():
-        if number(text) is None:
-            problems.append(f"{name} is not a number ({text})")
-    for (row_bench, name), limit in limits.items():
-        if row_bench != bench:
-            continue
-        if name not in entry.figures:
-            problems.append(f"{name} not printed")
-        elif number(entry.figures[name]) is not None and not within(number(entry.figures[name]), limit):
-            missed[name] = "missed"
-    if problems:
-        return "failed: " + ", ".join(problems), missed
+        return "failed: no figure printed", set()
+    bad = [f"{name} is not a number ({text})" for name, text in entry.figures.items() if number(text) is None]
+    if bad:
+        return "failed: " + ", ".join(bad), set()
     if entry.hidden:
-        return f"failed: {entry.hidden} figures cut from the line", missed
+        return f"failed: {entry.hidden} figures cut from the line", set()
+
+    judged = {name: verdict(status, name in stretch) for name, (status, _) in entry.rows.items()}
+    judged.update({name: "failed" for name in expected if name not in entry.rows})
+    failed = sorted(name for name, word in judged.items() if word == "failed")
+    if failed:
+        return "failed: " + ", ".join(f"{name} not judged" for name in failed), set()
+    missed = sorted(name for name, word in judged.items() if word == "missed")
     if missed:
-        return "missed: " + ", ".join(sorted(missed)), missed
+        return "missed: " + ", ".join(missed), set()
     if block:
-        for name, text in entry.figures.items():
-            if (HEADROOM.search(name) or CURRENT.search(name)) and min(number(text)) <= 0:
-                weak.append(name)
+        weak = {name for name, text in entry.figures.items()
+                if (HEADROOM.search(name) or CURRENT.search(name)) and min(number(text)) <= 0}
         if weak:
-            return "not working: " + ", ".join(weak) + " not positive", dict.fromkeys(weak, "not positive")
-        return "working", {}
-    return "met", {}
+            return "not working: " + ", ".join(sorted(weak)) + " not positive", weak
+        return "working", set()
+    return "met", set()
 
 
-def limit_text(limit):
-    unit = f" {limit['unit']}" if limit["unit"] else ""
-    low, high = limit["min"], limit["max"]
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
-    if low is not None:
-        return f"at least {low:g}{unit}"
-    return f"at most {high:g}{unit}"
+def value_of(detail):
+    """The measured part of signoff's verdict text, with the sample where it says one."""
+    value = detail.split(" (", 1)[0].split(" at ", 1)[0].strip()
+    sample = SAMPLE.search(detail)
+    return f"{value}, sample {sample[1]}" if sample else value
 
 
 def cell(text):
@@ -250,20 +259,17 @@ def table(header, rows):
     return lines
 
 
-def worst(values, limit):
-    """The printed figure furthest past, or nearest to, its limit."""
-    def margin(item):
-        value = item[1]
-        spans = []
-        if limit["min"] is not None:
-            spans.append(min(value) - limit["min"])
-        if limit["max"] is not None:
-            spans.append(limit["max"] - max(value))
-        return min(spans)
-    return min(values, key=margin)
+def row_names(results, bench, corner_names, expected):
+    names = list(expected[bench])
+    for corner in corner_names:
+        entry = results.get((bench, corner))
+        for name in (entry.rows if entry else {}):
+            if name not in names:
+                names.append(name)
+    return names
 
 
-def report(results, corners, benches, drawn, limits, command, log, run):
+def report(results, corners, benches, drawn, stretch, expected, command, log, run):
     corner_names = [corner["name"] for corner in corners]
     lines = [f"*Generated by `{command}` from {log}, written by {run}. Edit the generator, not this file.*",
              "", INTRO]
@@ -278,39 +284,42 @@ def report(results, corners, benches, drawn, limits, command, log, run):
         lines += ["", "The configuration simulates every cell from its schematic."]
     lines += [""]
 
-    judged = {}
+    statuses = {}
     for bench in benches:
-        block = "command" not in bench
         for corner in corner_names:
-            judged[bench["name"], corner] = judge(bench["name"], results.get((bench["name"], corner)), limits, block)
+            statuses[bench["name"], corner] = status_of(results.get((bench["name"], corner)), "deck" in bench,
+                                                        stretch, expected[bench["name"]])
 
     # summary of the rows
     lines += ["## Rows", "", ROWS_TEXT]
     summary = []
-    for (bench, name), limit in limits.items():
-        printed = []
-        for corner in corner_names:
-            entry = results.get((bench, corner))
-            value = number(entry.figures.get(name, "")) if entry and not entry.failure else None
-            if value is not None:
-                printed.append((corner, value, entry.figures[name]))
-        failed = [corner for corner in corner_names if judged[bench, corner][0].startswith("failed")]
-        missed = [corner for corner in corner_names if name in judged[bench, corner][1]]
-        if printed:
-            corner, _, text = worst(printed, limit)
-            worst_text = f"{text} ({corner})"
-        else:
-            worst_text = "none"
-        status = []
-        if missed:
-            status.append("missed at " + ", ".join(missed))
-        if len(failed) == len(corner_names):
-            status.append("failed at every crossing")
-        elif failed:
-            status.append(f"failed at {len(failed)} of {len(corner_names)}: " + ", ".join(failed))
-        summary.append([", ".join(limit["rows"]), f"{bench}.{name}", limit_text(limit), worst_text,
-                        "; ".join(status) or "met"])
-    lines += table(["Row", "Figure", "Limit", "Worst", "Status"], summary)
+    for bench in benches:
+        name = bench["name"]
+        for row in row_names(results, name, corner_names, expected):
+            limit, met, missed, failed = "", [], [], []
+            for corner in corner_names:
+                entry = results.get((name, corner))
+                if entry is None or entry.failure or row not in entry.rows:
+                    failed.append(corner)
+                    continue
+                status, detail = entry.rows[row]
+                found = LIMIT.search(detail)
+                limit = limit or (found[1] if found else "")
+                {"met": met, "missed": missed, "stretch, missed": missed,
+                 "failed": failed}[verdict(status, row in stretch)].append(corner)
+            if len(met) == len(corner_names):
+                status = "met at every crossing"
+            else:
+                parts = []
+                if missed:
+                    parts.append("missed at " + ", ".join(missed))
+                if failed:
+                    parts.append("not judged at " + ", ".join(failed))
+                if met:
+                    parts.append(f"met at {len(met)} of {len(corner_names)}")
+                status = "; ".join(parts) + (" (stretch, gates nothing)" if row in stretch else "")
+            summary.append([row, f"{name}", limit or "not printed", status])
+    lines += table(["Row", "Bench", "Limit", "signoff sim"], summary) if summary else ["No row verdict in the log."]
     lines += [""]
 
     # a table per bench
@@ -319,7 +328,7 @@ def report(results, corners, benches, drawn, limits, command, log, run):
         if block:
             lines += [BLOCKS_TEXT]
         for bench in benches:
-            if ("command" not in bench) != block:
+            if ("deck" in bench) != block:
                 continue
             name = bench["name"]
             columns = []
@@ -328,13 +337,10 @@ def report(results, corners, benches, drawn, limits, command, log, run):
                 for figure in (entry.figures if entry else {}):
                     if figure not in columns:
                         columns.append(figure)
-            for (row_bench, figure) in limits:
-                if row_bench == name and figure not in columns:
-                    columns.append(figure)
-            rows = []
+            figure_rows = []
             for corner in corner_names:
                 entry = results.get((name, corner))
-                status, marked = judged[name, corner]
+                status, weak = statuses[name, corner]
                 values = []
                 for figure in columns:
                     text = entry.figures.get(figure) if entry and not entry.failure else None
@@ -342,17 +348,38 @@ def report(results, corners, benches, drawn, limits, command, log, run):
                         values.append("failed" if status.startswith("failed") else "not printed")
                     elif number(text) is None:
                         values.append(f"failed ({text})")
-                    elif figure in marked:
-                        values.append(f"**{text} {marked[figure]}**")
+                    elif figure in weak:
+                        values.append(f"**{text} not positive**")
                     else:
                         values.append(text)
-                rows.append([corner, *values, status])
+                figure_rows.append([corner, *values, status])
             lines += [f"### {name}", ""]
-            lines += table(["Corner", *columns, "Status"], rows)
-            bounded = [(figure, limit) for (row_bench, figure), limit in limits.items() if row_bench == name]
-            if bounded:
-                bounds = ", ".join(f"{figure} {limit_text(limit)}" for figure, limit in bounded)
-                lines += ["", f"Limits: {bounds}."]
+            lines += table(["Corner", *columns, "Status"], figure_rows)
+
+            rows = row_names(results, name, corner_names, expected)
+            if rows:
+                verdicts = []
+                for corner in corner_names:
+                    entry = results.get((name, corner))
+                    marks = []
+                    for row in rows:
+                        if entry is None or row not in entry.rows:
+                            marks.append("failed, not printed")
+                            continue
+                        status, detail = entry.rows[row]
+                        word = verdict(status, row in stretch)
+                        marks.append(f"{word}, {value_of(detail)}" if word == "met" else
+                                     f"**{word}**, {value_of(detail)}")
+                    verdicts.append([corner, *marks])
+                lines += ["", "Verdicts of signoff sim:", ""]
+                lines += table(["Corner", *rows], verdicts)
+
+            mismatch = [[corner, results[name, corner].mismatch] for corner in corner_names
+                        if (name, corner) in results and results[name, corner].mismatch]
+            if mismatch:
+                lines += ["", "Mismatch runs, range over the samples as printed:", ""]
+                lines += table(["Corner", "Figures"], mismatch)
+
             netlists = []
             for corner in corner_names:
                 entry = results.get((name, corner))
@@ -367,20 +394,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", default=LOG)
     parser.add_argument("--config", default=str(ROOT / CONFIG))
-    parser.add_argument("--rows", default=str(ROOT / ROWS),
-                        help="configuration whose rows, and those of the file it includes, set the limits")
+    parser.add_argument("--benches", required=True, help="the benches that the run took, in order, space separated")
     parser.add_argument("--run", default="make crossings", help="the run that wrote the log, for the first line")
     parser.add_argument("--output", help="write here, and only when the log can be read")
     args = parser.parse_args(argv)
 
     command = "python3 benches/crossings_report.py " + " ".join(
-        [args.log] + (["--run", f"'{args.run}'"] if args.run != "make crossings" else [])
+        [args.log, "--benches", f"'{args.benches}'"]
+        + (["--run", f"'{args.run}'"] if args.run != "make crossings" else [])
         + (["--output", args.output] if args.output else []))
     try:
-        corners, benches, drawn = load_config(args.config)
-        bench_names = [bench["name"] for bench in benches]
-        channel_first = sorted(bench_names, key=lambda name: "command" not in benches[bench_names.index(name)])
-        limits = load_rows(args.rows, channel_first)
+        bench_names = args.benches.split()
+        if not bench_names:
+            raise LogError("no bench named")
+        corners, benches, drawn, stretch, expected = load_config(args.config, bench_names)
         try:
             text = Path(args.log).read_text()
         except OSError as error:
@@ -390,7 +417,8 @@ def main(argv=None):
         print(f"crossings_report: {error}", file=sys.stderr)
         return 2
 
-    document = report(results, corners, benches, drawn, limits, command, args.log, args.run)
+    benches.sort(key=lambda bench: "deck" in bench)
+    document = report(results, corners, benches, drawn, stretch, expected, command, args.log, args.run)
     if args.output:
         Path(args.output).write_text(document)
     else:

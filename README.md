@@ -72,7 +72,8 @@ lp leaves a 5 mV band around its final value. Open items stand in `signoff/pendi
 
 The crossings of the supply, temperature and process ranges (sf and fs at both temperature and supply ends, ss
 hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
-doc/crossings.md. No row is missed there. The settle time is longest at ss, 70 C and 1.62 V, 9.40 ms against
+doc/crossings.md. Its configuration adds only corners to signoff/channel.toml, so `signoff sim` judges every row
+there, the mismatch rows included. No row is missed there. The settle time is longest at ss, 70 C and 1.62 V, 9.40 ms against
 10 ms, and Q at Q code 3 is lowest at sf, 0 C and 1.98 V, 2.897.
 
 ## Layout
