@@ -74,7 +74,8 @@ The crossings of the supply, temperature and process ranges (sf and fs at both t
 hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
 doc/crossings.md. Its configuration adds only corners to signoff/channel.toml, so `signoff sim` judges every row
 there, the mismatch rows included. No row is missed there. The settle time is longest at ss, 70 C and 1.62 V, 9.40 ms against
-10 ms, and Q at Q code 3 is lowest at sf, 0 C and 1.98 V, 2.897.
+10 ms, and Q at Q code 3 is lowest at sf, 0 C and 1.98 V, 2.897. Across 20 samples at each crossing the trimmed f0
+stays within 940.7 to 972.1 Hz, lp within 53.2 mV of vcm after power-up, and the largest DAC step is 4.28 %.
 
 ## Layout
 
