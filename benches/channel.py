@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, trim  # noqa: E402
+from model import biquad, measure, trim  # noqa: E402
 
 TARGET_HZ = 954.0
 IREF = 5e-9
@@ -212,8 +212,28 @@ def bench_noise(corner):
     f0, gain = measure.peak(freq, h)[:2]
     nfreq, density = measure.read_wrdata(wrdata_file(corner, "noise.txt"))
     vin = measure.noise_vin(nfreq, density, gain)
+    estimate = model_noise(corner, f0)
     print(f"gain_f0 = {gain:.4f}")
     print(f"vin_uvrms = {vin * 1e6:.2f}")
+    print(f"flicker_corner_hz = {estimate['corner_hz']:.1f}")
+    print(f"vin_model_thermal_uvrms = {estimate['thermal'] * 1e6:.2f}")
+    print(f"vin_model_uvrms = {estimate['total'] * 1e6:.2f}")
+
+
+def model_noise(corner, f0, qcode=2):
+    """The model's input noise at Q code 2, thermal from kb and the node capacitance, flicker from the OTA's
+    1/f corner, with kb, the corner and Cbp, Clp from the ota and core decks at this corner."""
+    ota = simulate(corner, "noise_ota", core_deck_text(corner, (ROOT / "benches" / "ota.sp").read_text()))
+    core = simulate(corner, "noise_core", core_deck_text(corner, CORE_DECK.read_text()))
+    c_bp, c_lp = (echoed(core, f"c{node}_pf") * 1e-12 for node in ("bp", "lp"))
+    kappa = echoed(ota, "kb")
+    h0 = 1 / biquad.q_ratio(qcode)
+    q = h0 * np.sqrt(c_bp / c_lp)
+    thermal = biquad.input_noise_rms(float(np.sqrt(c_bp * c_lp)), float(q), h0, kappa, biquad.kelvin(corner.temp))
+    _, corner_hz = biquad.flicker_fit(echoed(ota, "vn_low_hz"), echoed(ota, "vn_low_nv") ** 2,
+                                      echoed(ota, "vn_high_hz"), echoed(ota, "vn_high_nv") ** 2)
+    total = biquad.total_input_noise(thermal, biquad.flicker_share(corner_hz, f0, float(q)))
+    return {"thermal": thermal, "corner_hz": corner_hz, "total": total}
 
 
 def bench_thd(corner):

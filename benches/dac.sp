@@ -1,4 +1,4 @@
-* Frequency DAC, tail current at all 32 codes
+Frequency DAC: OTA tail current and Gm at all 32 codes
 
 vsup vdd 0 {vdd}
 iref vdd iref 5n
@@ -17,13 +17,20 @@ xtail tmid vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58
 xtailc tdrain vcasp tmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vtd tdrain 0 0.8
 
+* an OTA on the DAC's bias lines, whose Gm at each code gives the centre frequency's ratio
+.include ../cells/ota_bd.spice
+vgmp gmp 0 dc 0.75 ac 0.5
+vgmn gmn 0 dc 0.75 ac 0.5 180
+vgmout gmout 0 dc 0.75
+xota gmp gmn gmout vtail vcasp vbn vcasn vdd 0 ota_bd
+
 .control
 op
 let level = v(vdd)
 set supply = $&level
 setplot const
 let itail = vector(32)
-shell rm -f dac_currents.txt
+shell rm -f dac_currents.txt dac_gm.txt
 * one fresh operating point per code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let level = floor($code/16)*$supply
@@ -40,6 +47,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let current = i(vtd)
   let const.itail[$code] = current
   echo "$code $&current" >> dac_currents.txt
+  ac lin 1 100 100
+  let gm = abs(i(vgmout))
+  echo "$code $&gm" >> dac_gm.txt
 end
 
 * levels and span; the steps come from model.measure

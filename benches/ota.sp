@@ -79,5 +79,18 @@ let gain_db = 20 * log10(ac1.gm / gout[0])
 
 echo "rout_gohm = $&rout_gohm"
 echo "gain_db = $&gain_db"
+
+* input noise of the follower at 100 Hz and 10 kHz, for the model's white and 1/f parts
+alter vout acmag=0
+noise v(fout) vfin dec 10 10 100k
+setplot previous
+let vn_low_hz = real(frequency[10])
+let vn_high_hz = real(frequency[30])
+let vn_low_nv = 1e9 * inoise_spectrum[10]
+let vn_high_nv = 1e9 * inoise_spectrum[30]
+echo "vn_low_hz = $&vn_low_hz"
+echo "vn_high_hz = $&vn_high_hz"
+echo "vn_low_nv = $&vn_low_nv"
+echo "vn_high_nv = $&vn_high_nv"
 .endc
 .end

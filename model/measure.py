@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import trim
+
 Peak = namedtuple("Peak", "f0 magnitude")
 Band = namedtuple("Band", "f0 f_low f_high q")
 Steps = namedtuple("Steps", "step_max_pct step_min_pct")
@@ -374,6 +376,19 @@ def dac_steps(currents):
     return Steps(float(np.max(steps)), float(np.min(steps)))
 
 
+def dac_ratio_errors(currents, table, codes=(0, 31), reference=16):
+    """Error in percent of the ratio x(k)/x(16) against the trim table's ratio, at each code.
+
+    x is an OTA's Gm on the DAC's bias lines (or its tail current), which sets f0 at a fixed capacitance."""
+    currents = _vector("currents", currents)
+    table = _vector("table", table)
+    if currents.size != DAC_CODES or table.size != DAC_CODES:
+        raise ValueError(f"expected {DAC_CODES} currents and {DAC_CODES} ratios, got {currents.size} and {table.size}")
+    if np.any(currents <= 0) or np.any(table <= 0):
+        raise ValueError("currents and ratios must be positive")
+    return {code: float(100 * (currents[code] / currents[reference] / table[code] - 1)) for code in codes}
+
+
 def read_dac_file(path):
     """Currents from a file of 'code current' lines, codes 0 to 31 in order."""
     path = Path(path)
@@ -401,14 +416,17 @@ def read_dac_file(path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) != 2 or argv[0] != "dac_steps":
-            raise ValueError("usage: python3 -m model.measure dac_steps FILE")
+        if len(argv) != 3 or argv[0] != "dac_steps":
+            raise ValueError("usage: python3 -m model.measure dac_steps CURRENTS GM")
         steps = dac_steps(read_dac_file(argv[1]))
+        errors = dac_ratio_errors(read_dac_file(argv[2]), trim.load_table())
     except (ValueError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     print(f"step_max_pct = {steps.step_max_pct:.6g}")
     print(f"step_min_pct = {steps.step_min_pct:.6g}")
+    for code, error in errors.items():
+        print(f"ratio_error_k{code:02d}_pct = {error:.6g}")
     return 0
 
 

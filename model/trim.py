@@ -60,7 +60,23 @@ def pick_code(f16_hz, table, target=TARGET_HZ):
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be finite and positive, got {value!r}")
     error = np.abs(np.log(f16_hz * table / target))
-    return int(np.argmin(error))
+    code = int(np.argmin(error))
+
+    # A reading past either end would get an end code that leaves f0 more than half a step off
+    low, high = trim_range(table, target)
+    if not low <= f16_hz <= high:
+        raise ValueError(f"a reading of {f16_hz:.2f} Hz at code {REFERENCE_CODE} cannot be trimmed to {target:g} Hz: "
+                         f"the table trims readings from {low:.2f} to {high:.2f} Hz (a wrong code, a wrong part "
+                         "or a broken channel)")
+    return code
+
+
+def trim_range(table, target=TARGET_HZ):
+    """Readings at code 16 that some code brings within half a step of the target."""
+    table = check_table(table)
+    half_low = np.sqrt(table[1] / table[0])
+    half_high = np.sqrt(table[-1] / table[-2])
+    return target / (table[-1] * half_high), target * half_low / table[0]
 
 
 def code_bits(code):

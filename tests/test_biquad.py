@@ -59,3 +59,93 @@ def test_input_noise():
 def test_rejects(arguments):
     with pytest.raises(ValueError):
         biquad.ota_gm(*arguments)
+
+
+# Bulk factor against tail current
+
+def test_bulk_factor_interpolates_in_log_current():
+    currents, factors = (4e-9, 8e-9, 16e-9), (0.20, 0.18, 0.17)
+    assert biquad.bulk_factor_at(8e-9, currents, factors) == pytest.approx(0.18)
+    assert biquad.bulk_factor_at(math.sqrt(32) * 1e-9, currents, factors) == pytest.approx(0.19)
+    assert biquad.bulk_factor_at(math.sqrt(128) * 1e-9, currents, factors) == pytest.approx(0.175)
+    assert biquad.bulk_factor_at(math.sqrt(32) * 1e-9, currents[::-1], factors[::-1]) == pytest.approx(0.19)
+
+
+def test_bulk_factor_extrapolates_only_a_little():
+    currents, factors = (4e-9, 16e-9), (0.20, 0.18)
+    assert biquad.bulk_factor_at(4e-9 / 2 ** 0.05, currents, factors) == pytest.approx(0.2005)
+    for current in (3e-9, 20e-9):
+        with pytest.raises(ValueError, match="outside"):
+            biquad.bulk_factor_at(current, currents, factors)
+
+
+@pytest.mark.parametrize("currents, factors", [((4e-9,), (0.2,)), ((4e-9, 4e-9), (0.2, 0.2)),
+                                                ((4e-9, 8e-9), (0.2,)), ((4e-9, -8e-9), (0.2, 0.2)),
+                                                ((4e-9, 8e-9), (0.2, float("nan")))])
+def test_bulk_factor_rejects(currents, factors):
+    with pytest.raises(ValueError):
+        biquad.bulk_factor_at(5e-9, currents, factors)
+
+
+def test_model_centre_frequency():
+    # kb 0.2, 10 nA, 300 K: Gm = 0.2 * 10n / (2 * 25.852 mV) = 38.68 nS, on 5 pF that is 1231.3 Hz
+    assert biquad.model_centre_frequency(10e-9, 0.2, 5e-12, 5e-12, 300.0) == pytest.approx(1231.3, rel=1e-3)
+    assert biquad.model_centre_frequency(20e-9, 0.2, 5e-12, 5e-12, 300.0) == pytest.approx(2462.6, rel=1e-3)
+    assert biquad.model_centre_frequency(10e-9, 0.2, 5e-12, 5e-12, 600.0) == pytest.approx(615.65, rel=1e-3)
+
+
+def test_coarse_boundary_steps():
+    law = [biquad.dac_current(code, 1.0) for code in range(32)]
+    steps = biquad.coarse_boundary_steps(law)
+    assert list(steps) == [8, 16, 24]
+    assert all(step == pytest.approx(3.0) for step in steps.values())
+    law[7] = 1 + 8 * biquad.DAC_STEP
+    assert biquad.coarse_boundary_steps(law)[8] == pytest.approx(100 * (1.2463 / 1.24 - 1))
+    law[8] = 1.2
+    assert biquad.coarse_boundary_steps(law)[8] < 0
+    for bad in (law[:31], law[:7] + [0.0] + law[8:], law[:7] + [float("nan")] + law[8:]):
+        with pytest.raises(ValueError):
+            biquad.coarse_boundary_steps(bad)
+
+
+# Flicker noise
+
+def test_flicker_fit():
+    white, corner = 1e-12, 200.0
+
+    def density(f):
+        return white * (1 + corner / f)
+
+    assert biquad.flicker_fit(100, density(100), 10e3, density(10e3)) == pytest.approx((white, corner))
+    assert biquad.flicker_fit(10, density(10), 1e3, density(1e3)) == pytest.approx((white, corner))
+    assert biquad.flicker_fit(100, white, 10e3, white) == pytest.approx((white, 0.0))
+
+
+@pytest.mark.parametrize("arguments", [(10e3, 2e-12, 100, 1e-12), (100, 1e-12, 10e3, 2e-12), (100, 0, 10e3, 1e-12),
+                                       (100, 1e-12, 100, 1e-12), (100, None, 10e3, 1e-12)])
+def test_flicker_fit_rejects(arguments):
+    with pytest.raises(ValueError):
+        biquad.flicker_fit(*arguments)
+
+
+def test_flicker_share():
+    assert biquad.flicker_share(0.0, 954.0, 2.0) == 0.0
+    # a narrow band around f0 weighs fc/f at f0
+    assert biquad.flicker_share(100.0, 1000.0, 2.0, band=(999.0, 1001.0)) == pytest.approx(0.1, rel=1e-3)
+    share = biquad.flicker_share(200.0, 954.0, 2.0)
+    assert 200.0 / 1520.0 < share < 200.0 / 600.0
+    assert share == pytest.approx(200.0 / 954.0, rel=0.1)
+    assert biquad.flicker_share(400.0, 954.0, 2.0) == pytest.approx(2 * share)
+    for bad in ((-1.0, 954.0, 2.0), (100.0, 0.0, 2.0), (100.0, 954.0, -2.0)):
+        with pytest.raises(ValueError):
+            biquad.flicker_share(*bad)
+    with pytest.raises(ValueError):
+        biquad.flicker_share(100.0, 954.0, 2.0, band=(1520.0, 600.0))
+
+
+def test_total_input_noise():
+    assert biquad.total_input_noise(100e-6, 0.0) == pytest.approx(100e-6)
+    assert biquad.total_input_noise(100e-6, 3.0) == pytest.approx(200e-6)
+    for bad in ((100e-6, -0.1), (0.0, 0.2), (100e-6, None)):
+        with pytest.raises(ValueError):
+            biquad.total_input_noise(*bad)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model import measure
+from model import measure, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -384,21 +384,60 @@ def run_measure(*arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
+def write_gm_file(path, errors=None):
+    """Gm at each code on the trim table's ratios, off by errors[code] percent where given."""
+    errors = errors or {}
+    table = trim.load_table()
+    path.write_text("".join(f"{code} {25e-9 * ratio * (1 + errors.get(code, 0) / 100):.9e}\n"
+                            for code, ratio in enumerate(table)))
+    return path
+
+
+def test_dac_ratio_errors():
+    table = trim.load_table()
+    gm = table * 25e-9
+    gm[0] *= 1.01
+    gm[31] *= 0.98
+    assert measure.dac_ratio_errors(gm, table) == pytest.approx({0: 1.0, 31: -2.0})
+    gm[16] *= 1.02
+    errors = measure.dac_ratio_errors(gm, table)
+    assert errors[0] == pytest.approx(100 * (1.01 / 1.02 - 1))
+    assert errors[31] == pytest.approx(100 * (0.98 / 1.02 - 1))
+    assert measure.dac_ratio_errors(gm, table, codes=(31, 0))[31] == pytest.approx(errors[31])
+
+
+@pytest.mark.parametrize("fault", ["short", "negative", "nan"])
+def test_dac_ratio_errors_rejects(fault):
+    table = trim.load_table()
+    gm = table * 25e-9
+    if fault == "short":
+        gm = gm[:-1]
+    elif fault == "negative":
+        gm[4] = -gm[4]
+    else:
+        gm[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.dac_ratio_errors(gm, table)
+
+
 def test_dac_steps_command(tmp_path):
     steps = np.full(31, 2.0)
     steps[7] = 4.0
     steps[30] = 1.0
     path = tmp_path / "dac.txt"
     path.write_text("".join(f"{code} {current:.9e}\n" for code, current in enumerate(currents_with_steps(steps))))
-    result = run_measure("dac_steps", str(path))
+    gm = write_gm_file(tmp_path / "gm.txt", {0: 1.0, 31: -2.0})
+    result = run_measure("dac_steps", str(path), str(gm))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["step_max_pct", "step_min_pct"]
-    assert float(lines[0].split(" = ")[1]) == pytest.approx(4.0, rel=1e-5)
-    assert float(lines[1].split(" = ")[1]) == pytest.approx(1.0, rel=1e-5)
+    assert [line.split(" = ")[0] for line in lines] == ["step_max_pct", "step_min_pct", "ratio_error_k00_pct",
+                                                        "ratio_error_k31_pct"]
+    values = [float(line.split(" = ")[1]) for line in lines]
+    assert values == pytest.approx([4.0, 1.0, 1.0, -2.0], rel=1e-5)
 
 
-@pytest.mark.parametrize("fault", ["short", "order", "garbled", "header", "blank", "zero", "missing", "usage"])
+@pytest.mark.parametrize("fault", ["short", "order", "garbled", "header", "blank", "zero", "missing", "usage",
+                                   "gm_garbled", "gm_missing", "gm_absent"])
 def test_dac_steps_command_fails(tmp_path, capsys, fault):
     rows = [f"{code} {1e-7 * 1.03 ** code:.6e}" for code in range(32)]
     if fault == "short":
@@ -415,9 +454,18 @@ def test_dac_steps_command_fails(tmp_path, capsys, fault):
         rows[0] = "0 0"
     path = tmp_path / "dac.txt"
     path.write_text("\n".join(rows) + "\n")
+    gm = write_gm_file(tmp_path / "gm.txt")
     if fault == "missing":
         path = tmp_path / "absent.txt"
-    arguments = ["dac_step", str(path)] if fault == "usage" else ["dac_steps", str(path)]
+    elif fault == "gm_garbled":
+        gm.write_text(gm.read_text().replace("16 ", "16 x", 1))
+    elif fault == "gm_absent":
+        gm = tmp_path / "absent_gm.txt"
+    arguments = ["dac_steps", str(path), str(gm)]
+    if fault == "usage":
+        arguments[0] = "dac_step"
+    elif fault == "gm_missing":
+        arguments = arguments[:2]
     assert measure.main(arguments) == 1
     output = capsys.readouterr()
     assert output.err.strip()
@@ -427,7 +475,7 @@ def test_dac_steps_command_fails(tmp_path, capsys, fault):
 def test_dac_steps_command_exit_code(tmp_path):
     path = tmp_path / "dac.txt"
     path.write_text("0 1e-7\n")
-    result = run_measure("dac_steps", str(path))
+    result = run_measure("dac_steps", str(path), str(write_gm_file(tmp_path / "gm.txt")))
     assert result.returncode == 1
     assert "expected 32 lines" in result.stderr
     assert result.stdout == ""

@@ -84,9 +84,32 @@ def test_every_reachable_f16_lands_within_half_step(table):
         assert half_step_ok(f16, table, code), (f16, code)
 
 
-def test_out_of_range_picks_end_code(table):
-    assert trim.pick_code(TARGET * 3, table) == 0
-    assert trim.pick_code(TARGET / 3, table) == 31
+def test_end_codes_inside_the_range(table):
+    low, high = trim.trim_range(table)
+    assert trim.pick_code(float(high) * 0.999, table) == 0
+    assert trim.pick_code(float(low) * 1.001, table) == 31
+
+
+def test_trim_range_half_a_step_past_the_ends(table):
+    low, high = trim.trim_range(table)
+    assert high == pytest.approx(TARGET / table[0] * math.sqrt(table[1] / table[0]), rel=1e-12)
+    assert low == pytest.approx(TARGET / table[31] / math.sqrt(table[31] / table[30]), rel=1e-12)
+
+
+def test_refuses_reading_too_high(table):
+    _, high = trim.trim_range(table)
+    with pytest.raises(ValueError, match=r"2862\.00 Hz .* from .* to .*Hz"):
+        trim.pick_code(TARGET * 3, table)
+    with pytest.raises(ValueError, match="cannot be trimmed"):
+        trim.pick_code(float(high) * 1.001, table)
+
+
+def test_refuses_reading_too_low(table):
+    low, _ = trim.trim_range(table)
+    with pytest.raises(ValueError, match=r"318\.00 Hz .* from .* to .*Hz"):
+        trim.pick_code(TARGET / 3, table)
+    with pytest.raises(ValueError, match="cannot be trimmed"):
+        trim.pick_code(float(low) * 0.999, table)
 
 
 def test_other_target(table):
@@ -177,7 +200,7 @@ def test_trim_command():
     assert result.stdout == "code = 16\n"
 
 
-@pytest.mark.parametrize("arguments", [[], ["abc"], ["-5"], ["954", "--table"], ["954", "--table", "absent.csv"]])
+@pytest.mark.parametrize("arguments", [[], ["abc"], ["-5"], ["5000"], ["100"], ["954", "--table"], ["954", "--table", "absent.csv"]])
 def test_trim_command_fails(capsys, arguments):
     assert trim.main(arguments) == 1
     output = capsys.readouterr()
