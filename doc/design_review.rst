@@ -123,13 +123,16 @@ of the same file.
        from about 2.9 % to 0.5 %, which a row on the largest predicted step never sees.
      - Serious
      - The model bench prints its predicted coarse-boundary step, held by its own row to 1.5 to 4.5 %.
-     - The model bench and its fault entry, which come with the model (``model_f0`` and the model's fault
-       stand in ``signoff/pending`` until then)
+     - ``channel:model_boundary_step_min`` and ``channel:model_boundary_step_max`` (2.26 to 3.17 % clean),
+       and the fault ``tests/faults/fdac_4s_leg_five_cells.patch``, which takes the smallest step to
+       0.53 % at typical and -0.13 % at fast_hot
    * - R15
      - A budget taken at typical with no mismatch would leave out its largest term, because the trim picks a
        code near 16 there and the ratio error at the chosen code reads near zero.
      - Minor
      - The dac deck's 20 samples give the ratio error of codes 0 and 31 against code 16, held to a 3-sigma
-       row of 1.5 %, and the budget sums the allocations that rows check.
-     - The model bench and the ratio-error rows, which come with the model (``model_budget`` stands in
-       ``signoff/pending`` until then)
+       row of 1.5 %, and the budget sums the allocations that rows check. The ratio is that of the Gm of an
+       OTA on the DAC's bias lines, so that it compares with the table's f0 ratios without the 3 % by which
+       moderate inversion bends f0 away from the tail current.
+     - ``channel:dac_ratio_k00_mismatch`` and ``channel:dac_ratio_k31_mismatch``, and ``channel:model_budget``,
+       whose mismatch term is read from those rows' limit
