@@ -10,7 +10,7 @@ PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: typical slow fast extremes mc crossings blocks layout test setup trim-table clean
+.PHONY: typical slow fast extremes mc crossings blocks layout test setup trim-table plots clean
 
 typical: setup
 	@for bench in $(ROW_BENCHES); do $(SIGNOFF) sim signoff/channel.toml $$bench --corner typical || exit 1; done
@@ -52,6 +52,11 @@ build/gds/bpf_core.gds: layout/bpf_core.py cells/bpf_core.spice cells/ota_bd.spi
 # The nominal ratio table of the trim procedure, from the typical transistor run
 trim-table: setup
 	$(PYTHON) model/make_trim_table.py
+
+# The datasheet's plots, each from its own runs in build/plots; doc/plots/README.md names them
+plots: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/make_plots.py --run --layout-python $(LAYOUT_PYTHON)
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
