@@ -10,7 +10,8 @@ PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: typical slow fast extremes mc crossings blocks layout test setup trim-table plots clean
+.PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
+	trim-table plots clean
 
 typical: setup
 	@for bench in $(ROW_BENCHES); do $(SIGNOFF) sim signoff/channel.toml $$bench --corner typical || exit 1; done
@@ -42,6 +43,39 @@ crossings: setup layout
 	$(PYTHON) benches/crossings_report.py build/crossings.log --benches "$(BLOCK_BENCHES) $(CROSSING_BENCHES)" \
 	  --output doc/crossings.md
 	@! grep -q '^FAILED' build/crossings.log
+
+# Records too long for CI. Each target writes its own section of doc/records.md from its log in build/records.
+RECORD_JOBS := 2
+THD_SWEEP_CORNERS := typical,slow_cold,fast_hot
+OVERLOAD_CORNERS := typical,fast_hot
+
+# One signoff sim into a record's log with its command and wall time: log, bench, corners, run folder, options.
+# A failed run is logged as FAILED, so the report still writes the section and then fails.
+record_sim = run="$(SIGNOFF) sim benches/records.toml $(2) --corner $(3)$(if $(5), $(5)) -j $(RECORD_JOBS) \
+	--out build/records/$(4)"; echo "\$$ $$run" >> $(1); start=$$(date +%s); \
+	{ $$run || echo "FAILED $(2) $(3)"; } 2>&1 | tee -a $(1); echo "elapsed $$(( $$(date +%s) - start )) s" >> $(1)
+
+mc200: setup layout
+	@mkdir -p build/records; : > build/records/mc200.log
+	@$(call record_sim,build/records/mc200.log,trim,typical,mc200,--samples 200)
+	$(PYTHON) benches/records_report.py mc200 build/records/mc200.log --output doc/records.md --csv build/records/mc200.csv
+
+thd-sweep: setup layout
+	@mkdir -p build/records; : > build/records/thd_sweep.log
+	@$(call record_sim,build/records/thd_sweep.log,thd_sweep,$(THD_SWEEP_CORNERS),thd_sweep)
+	$(PYTHON) benches/records_report.py thd-sweep build/records/thd_sweep.log --output doc/records.md \
+	  --csv build/records/thd_sweep.csv
+
+noise-density: setup layout
+	@mkdir -p build/records; : > build/records/noise_density.log
+	@$(call record_sim,build/records/noise_density.log,noise_density,typical,noise_density)
+	$(PYTHON) benches/records_report.py noise-density build/records/noise_density.log --output doc/records.md \
+	  --csv build/records/noise_density.csv
+
+overload: setup layout
+	@mkdir -p build/records; : > build/records/overload.log
+	@$(call record_sim,build/records/overload.log,overload,$(OVERLOAD_CORNERS),overload)
+	$(PYTHON) benches/records_report.py overload build/records/overload.log --output doc/records.md
 
 layout: setup build/gds/bpf_core.gds
 
