@@ -26,6 +26,18 @@ The response from the source to out at the four Q codes, typical corner, trimmed
 
     signoff sim signoff/channel.toml q --corner typical --samples 0 -j 1 --out build/plots/q_typical
 
+## noise_density.png
+
+Input-referred noise density from 100 Hz to 10 kHz, typical corner.
+
+Made from build/records/noise_density.csv, which `make noise-density` writes.
+
+## thd_vs_amplitude.png
+
+THD against input amplitude at typical, slow_cold and fast_hot, with the 1 % limit.
+
+Made from build/records/thd_sweep.csv, which `make thd-sweep` writes.
+
 ## startup.png
 
 The signals out, bp, lp and vcm from the start of the supply ramp, typical corner, code 16, Q code 3.
