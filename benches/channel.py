@@ -179,12 +179,6 @@ def bench_trim(corner):
     print(f"f0_hz = {centre(corner, 'trimmed', code):.3f}")
 
 
-def bench_reach(corner):
-    (f_low, h_low), (f_high, h_high) = ac_responses(corner, "reach", [(0, 2), (31, 2)])
-    print(f"f0_lowest_hz = {measure.peak(f_low, h_low)[0]:.3f}")
-    print(f"f0_highest_hz = {measure.peak(f_high, h_high)[0]:.3f}")
-
-
 def bench_q(corner):
     code = trimmed_code(corner)
     responses = ac_responses(corner, "q", [(code, qcode) for qcode in range(4)])
@@ -276,36 +270,6 @@ def bench_power(corner):
         raise BenchError(f"the supply delivers no current ({drawn:g} A)")
     print(f"idd_na = {drawn * 1e9:.3f}")
     print(f"power_nw = {drawn * corner.vdd * 1e9:.3f}")
-
-
-def bench_function(corner):
-    """Three tones, f0/8, f0 and 8 f0 at code 16 and Q code 2; how far the side tones are rejected."""
-    low, high = TARGET_HZ / 8, TARGET_HZ * 8
-    amplitude = 0.010
-    window = 2 / low
-    settle = 10e-3
-    step = 1 / (high * 40)
-    stimulus = (f"dc 0.75 sin(0.75 {amplitude} {TARGET_HZ})")
-    # the side tones ride in series sources on the same 100 kOhm input
-    body = "\n".join([
-        f"Vlow src2 src sin(0 {amplitude} {low})",
-        f"Vhigh src3 src2 sin(0 {amplitude} {high})",
-        ".control",
-        f"tran {step:.4g} {settle + window:.6g} 0 {step:.4g}",
-        "wrdata function.txt v(out)",
-        ".endc",
-    ])
-    deck = channel_deck(corner, "function", 16, 2, stimulus=stimulus, body=body)
-    deck = deck.replace(f"Rin src in {SOURCE_OHMS:g}", f"Rin src3 in {SOURCE_OHMS:g}")
-    simulate(corner, "function", deck)
-    time, vout = measure.read_wrdata(wrdata_file(corner, "function.txt"))
-    keep = time >= settle
-    gains = [measure.tone_amplitude(time[keep], vout[keep], tone) / amplitude for tone in (low, TARGET_HZ, high)]
-    print(f"gain_low = {gains[0]:.4f}")
-    print(f"gain_f0 = {gains[1]:.4f}")
-    print(f"gain_high = {gains[2]:.4f}")
-    print(f"select_db = {measure.select_db(gains[1], gains[0], gains[2]):.3f}")
-
 
 
 # Node capacitances, the channel against the core deck
@@ -560,69 +524,6 @@ def bench_startup(corner):
     print(f"lp_offset_mv = {(lp[tail].mean() - vcm[tail].mean()) * 1e3:.2f}")
     print(f"out_v = {out[tail].mean():.4f}")
     print(f"settle_ms = {max(settles) * 1e3:.3f}")
-
-
-def ota_definition(corner):
-    """ota_bd for bench replicas: from the simulated netlist, or from its schematic once the core is flattened."""
-    if "ota_bd" in subcircuits(corner.netlist.read_text()):
-        return ""
-    return f'.include "{ROOT}/cells/ota_bd.spice"'
-
-
-def bench_stability(corner):
-    """The Q-setting loop of OTA3 in the channel, and ota_bd in unity feedback on Cbp at codes 0 and 31.
-
-    OTA3's loop cannot be cut inside the core, so we take it from two AC runs: the admittance at bp of the whole
-    channel, Y = Yopen + Gm3, and Gm3 of a replica of OTA3 on the channel's own bias lines, its output held at the
-    DC level of bp. Then T = Gm3 / (Y - Gm3)."""
-    body = "\n".join([
-        ota_definition(corner),
-        "Iinj 0 xch.bp dc 0 ac 1",
-        "Vrin rin 0 dc 0.75 ac 0",
-        "Vrout rout 0 dc 0.75",
-        "Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
-        # unity-feedback replica: the inductor closes the loop at DC, the capacitor feeds the test signal
-        "Xunity vcm fb uout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd",
-        # the load of the unity-feedback OTA is the bp capacitor itself, kit units that follow the corner
-        *(f"Xcunity{unit} uout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1" for unit in range(4)),
-        "Lbreak uout fb 1e9",
-        "Cbreak fb fbac 1",
-        "Vfb fbac 0 dc 0 ac 0",
-        ".control",
-        "op",
-        "let vbp = v(xch.bp)",
-        "alter vrin dc = $&vbp",
-        "alter vrout dc = $&vbp",
-        "ac dec 100 50 1meg",
-        "wrdata ybp.txt v(xch.bp)",
-        "alter iinj acmag = 0",
-        "alter vrin acmag = 1",
-        "ac dec 100 50 1meg",
-        "wrdata gm3.txt i(vrout)",
-        "alter vrin acmag = 0",
-        "alter vfb acmag = 1",
-        *alter_codes(0, 2, corner.vdd),
-        "ac dec 100 50 1meg",
-        "wrdata unity0.txt v(uout) v(fb)",
-        *alter_codes(31, 2, corner.vdd),
-        "ac dec 100 50 1meg",
-        "wrdata unity31.txt v(uout) v(fb)",
-        ".endc",
-    ])
-    simulate(corner, "stability", channel_deck(corner, "stability", 16, 2, stimulus="dc 0.75 ac 0", body=body))
-    freq, vbp = measure.read_wrdata(wrdata_file(corner, "ybp.txt"), complex=True)
-    freq_gm, iout = measure.read_wrdata(wrdata_file(corner, "gm3.txt"), complex=True)
-    if len(freq) != len(freq_gm) or not np.allclose(freq, freq_gm):
-        raise BenchError("the two AC sweeps of the stability bench differ")
-    gm3 = -iout
-    loop = gm3 / (1 / vbp - gm3)
-    margins = {"ota3": measure.falling_crossing_phase_margin(freq, loop)}
-    for code in (0, 31):
-        freq_unity, out, fed = measure.read_wrdata(wrdata_file(corner, f"unity{code}.txt"), complex=True)
-        margins[f"unity_k{code:02d}"] = measure.falling_crossing_phase_margin(freq_unity, -out / fed)
-    for name, margin in margins.items():
-        print(f"pm_{name}_deg = {margin:.2f}")
-    print(f"phase_margin_deg = {min(margins.values()):.2f}")
 
 
 INPUT_PEAK = 0.025
