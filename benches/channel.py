@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 
 from model import biquad, measure, trim  # noqa: E402
 
-TARGET_HZ = 954.0
 IREF = 5e-9
 VCM = 0.75
 SOURCE_OHMS = 100e3
