@@ -1,6 +1,6 @@
 # Band-pass channel: corner sets and tests
 
-ROW_BENCHES := trim reach q noise thd power function stability startup
+ROW_BENCHES := trim reach q noise thd power function stability startup nodes model
 BLOCK_BENCHES := ota core buffer bias dac qratio
 CROSSING_BENCHES := trim reach q thd startup stability
 CROSSING_CORNERS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high fs_cold_low fs_cold_high fs_hot_low fs_hot_high \

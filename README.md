@@ -4,7 +4,7 @@ bpf954 is one channel of the analog filter bank of a fully implantable cochlear-
 single-ended Gm-C band-pass biquad at 954 Hz with a Q of 1 to 3, built from four bulk-driven, subthreshold,
 PMOS-input folded-cascode OTAs on two MIM capacitors, and it runs on about 100 nA from 1.8 V. The signal
 drives the n-wells of the input pairs rather than their gates, which cuts each OTA's transconductance by the
-bulk factor (about 0.22 here), so nanoamp tails place the centre frequency low on picofarad capacitors and the
+bulk factor (about 0.18 here), so nanoamp tails place the centre frequency low on picofarad capacitors and the
 linear range is several times that of a gate-driven pair. A 5-bit current DAC trims the centre frequency once,
 at body temperature, from one measurement at code 16, and a 2-bit DAC sets Q as a ratio of the same bias.
 Twelve such channels are meant to share one bias tree.
@@ -33,17 +33,19 @@ Twelve such channels are meant to share one bias tree.
 
 ## Results
 
-Each figure names the netlist that it comes from. "Extracted" figures simulate bpf_core from its drawn layout
-(Magic's extraction with wiring capacitance) and the other blocks from their schematics with estimated wire loads,
-in one run of `signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C) and, for the
-junction row, of `signoff run signoff/junction.toml`. "Schematic" figures are from the same configuration's run
-before the core was drawn, with 150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed
-samples.
+The datasheet, doc/datasheet.md, gives the trim procedure, the curves and the special cases. Each figure names
+the netlist that it comes from. "Extracted" figures simulate bpf_core from its drawn layout (Magic's extraction
+with wiring capacitance) and the other blocks from their schematics with estimated wire loads, in one run of
+`signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C), of
+`signoff run signoff/core.toml` for the core's own balance and of `signoff run signoff/junction.toml` for the
+junction row. "Schematic" figures are from the channel configuration's run before the core was drawn, with
+150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed samples. The table is the same as
+the datasheet's.
 
-| Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst over corners | Bench |
+| Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst (where) | Bench |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 915.8 to 992.2 Hz | 954.5 Hz | 956.8 Hz | 946.6 Hz (slow_cold_caplow), 967.1 Hz (fast_hot) | trim |
-| Same, across the mismatch run | 915.8 to 992.2 Hz | 940.9 to 965.8 Hz | 939.5 to 968.5 Hz | (typical only) | trim |
+| Centre frequency after trim | 915.84 to 992.16 Hz | 954.5 Hz | 956.8 Hz | 946.6 Hz (slow_cold_caplow), 967.1 Hz (fast_hot) | trim |
+| Same, across the mismatch run | 915.84 to 992.16 Hz | 940.9 to 965.8 Hz | 939.5 to 968.5 Hz | (typical only) | trim |
 | Untrimmed f0 at code 0 | at most 870 Hz | 632.6 Hz | 616.8 Hz | 733.3 Hz (slow_cold_caplow) | reach |
 | Untrimmed f0 at code 31 | at least 1050 Hz | 1395.1 Hz | 1360.5 Hz | 1157.4 Hz (fast_hot_lowvdd_caphigh) | reach |
 | Largest step between adjacent codes | at most 5 % | 3.09 % | 3.09 % | 3.47 % (slow_cold), 3.81 % across mismatch | dac |
@@ -52,15 +54,26 @@ samples.
 | Q at Q code 3, trimmed | at least 2.8 | 2.957 | 2.981 | 2.900 (slow_cold) | q |
 | Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 205.5 uVrms | 203.4 uVrms | 221.1 uVrms (fast_hot) | noise |
 | THD at 50 mVpp, Q code 0 | at most 1 % | 0.114 % | 0.118 % | 0.150 % (slow_cold) | thd |
-| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW | 185.9 nW (103.3 nA) | (typical only) | power |
-| Power, stretch | at most 150 nW | 181.7 nW, missed | 185.9 nW, missed | (typical only) | power |
-| Selectivity, tones at f0/8 and 8 f0 | at least 12 dB | 23.8 dB | 23.6 dB | 20.0 dB (fast_hot_lowvdd_caphigh) | function |
+| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW | 185.9 nW | (typical only) | power |
+| Power, stretch goal | at most 150 nW | 181.7 nW, missed | 185.9 nW, missed | (typical only) | power |
+| Model f0 against the transistors, worst of eight codes | at most 3 % | | 0.32 % | 0.33 % (slow_cold_caplow, code 8) | model |
+| Selectivity, tones at f0/8 and 8 f0, code 16 | at least 12 dB | 23.8 dB | 23.6 dB | 20.0 dB (fast_hot_lowvdd_caphigh) | function |
 | Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 87.1 deg | 86.9 deg | 86.4 deg (slow_cold_caplow) | stability |
 | Settling after a supply ramp, Q code 3 | at most 10 ms | 7.23 ms | 7.37 ms | 8.49 ms (fast_hot_lowvdd_caphigh) | startup |
-| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | -0.8 mV | -0.8 mV | 52.2 mV (fast_hot, sample 4) | startup |
-| Cbp and Clp of the core deck against the channel's, code 16 | within 1 % | | -0.005 %, -0.003 % | -0.011 % (slow_cold_caplow) | nodes |
-| Input pair's loss to well and substrate at 70 C, wells at 76 mV peak | at most 1 % | | -0.0032 % (tt, 1.62 V) | 0.0042 % (sf, 1.98 V) | junction |
-| Model f0 against the transistors | at most 3 % | not built | not built | | model |
+| bp and lp after power-up | within 100 mV of vcm | | 0.4 mV, -0.8 mV | -1.3 mV (lp, fast_hot_lowvdd_caphigh) | startup |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | 52.2 mV (fast_hot, sample 4) | startup |
+| Cbp and Clp of the core deck against the channel's | within 1 % | | -0.005 %, -0.003 % | -0.011 % (slow_cold_caplow) | nodes |
+| Gm ratio of code 0 to code 16 against the table, 3 sigma | at most 1.5 % | | -1.17 to 1.05 % | (typical only) | dac |
+| Gm ratio of code 31 to code 16 against the table, 3 sigma | at most 1.5 % | | -0.70 to 0.72 % | (typical only) | dac |
+| Model's step across each coarse boundary | 1.5 to 4.5 % | | 2.82 to 2.88 % | 2.26 % (fast_hot), 3.17 % (slow_cold) | model |
+| Model's worst trimmed error, budget | at most 4 % | | 2.88 % | 3.23 % (fast_hot) | model |
+| Cbp/Clp of the extracted core alone | 0.98 to 1.02 | | 1.012 | 1.010 to 1.014 | core (signoff/core.toml) |
+| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0042 % (sf, 1.98 V) | junction (signoff/junction.toml) |
+
+The model (model/) predicts f0 at codes 0, 7, 8, 15, 16, 23, 24 and 31 from kb, Cbp, Clp and the DAC's tail
+currents, each taken from the ota, core and dac decks at the same corner, and reads 0.15 to 0.33 % below the
+channel at every one of them. Its noise estimate at typical, 190.5 uVrms (174.9 uVrms thermal with a 1/f corner
+of 181.9 Hz), stands beside the 203.4 uVrms of .noise in the noise bench.
 
 At the typical corner the extracted core has Cbp = 4.376 pF and Clp = 4.325 pF, against 4.233 pF on both in the
 schematic, so the untrimmed f0 at code 16 falls from 954.5 Hz to 930.8 Hz and the trim picks code 17
@@ -125,14 +138,29 @@ benches) and `make crossings` (every block deck and the trim, reach, q, thd, sta
 ten crossing corners of benches/crossings.toml, outside CI). `make trim-table` writes the trim procedure's ratio
 table from the typical run.
 
+The records too long for CI are make targets that write their sections of doc/records.md: `make mc200` (the
+trim over 200 mismatch samples), `make thd-sweep` (THD from 10 to 200 mVpp at three corners), `make noise-density`
+(the input noise density and each device class's share) and `make overload`. `make plots` draws the datasheet's
+curves into doc/plots/ from its own runs and the records' files.
+
+The reach, function and stability benches are plain ngspice decks on one channel fixture
+(benches/channel_fixture.inc), so they also run by hand at the typical corner on the schematic:
+
+```
+cd benches && SPICE_SCRIPTS=$PDK_ROOT/sky130A/libs.tech/combined ngspice -b reach.sp
+```
+
+SPICE_SCRIPTS makes ngspice read the kit's own start-up file, which selects the compatibility mode that signoff
+runs in. Without it the figures move by about 0.1 %.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ota_bd, bpf_core, bias_tree, fdac, qdac, sf_buf, the top level bpf_channel and the wire-load estimate outside the core |
 | layout/ | the klayout.db script that draws bpf_core |
-| benches/ | block decks (ota, core, buffer, bias, dac, qratio), `channel.py`, which runs the channel benches of the rows, and the crossings configuration with its report generator |
-| model/ | the trim procedure and its ratio table, the measurements, and the biquad's equations |
+| benches/ | block decks (ota, core, buffer, bias, dac, qratio), the channel decks (reach, function, stability) and their fixture, `channel.py` for the channel benches that trim first, `model_bench.py`, the records' benches and report, and the crossings configuration with its report generator |
+| model/ | the biquad's equations, the error budget, the trim procedure and its ratio table, and the measurements |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| doc/ | the design review table, design notes and records of attempts at missed rows |
+| doc/ | the datasheet and its plots, the records, the crossings, the design review table, design notes and records of attempts at missed rows |
 | tests/ | pytest tests; `cases/` holds inputs written for them and `faults/` the planted-fault patches |
