@@ -20,7 +20,7 @@ figures come from the Python model in model/ with its parameters taken from bloc
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 0.75 V DC, 50 mVpp nominal | signal, into the n-well of OTA1's input device; source impedance up to 100 kOhm |
+| in | input | 0.75 V DC, 50 mVpp nominal | signal, into the n-well of OTA1's input device; driven through 100 kOhm in the benches |
 | vcm | input | 0.75 V | common mode of all four OTAs and of the input signal |
 | out | output | about 1.16 V DC | band-pass output of the source follower, for a 2 pF load |
 | iref | input | 5 nA into the pin | reference current, sourced from vdd |
