@@ -616,14 +616,15 @@ def _printed_values(path):
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def main(argv=None, benches=None, description=__doc__):
+    benches = BENCHES if benches is None else benches
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:
         corner = Corner()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        BENCHES[args.bench](corner)
+        benches[args.bench](corner)
     except (BenchError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Record benches of the channel, too long for CI, run through benches/records.toml."""
 
-import argparse
 import math
 import re
 import sys
@@ -13,7 +12,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from channel import (VCM, BenchError, Corner, ac_responses, centre, channel_deck, measure,  # noqa: E402
+import channel  # noqa: E402
+from channel import (VCM, BenchError, ac_responses, centre, channel_deck, measure,  # noqa: E402
                      pnp_lines, simulate, trimmed_code, wrdata_file)
 
 ROOT = HERE.parent
@@ -520,19 +520,5 @@ def bench_overload(corner):
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    args = parser.parse_args(argv)
-    try:
-        corner = Corner()
-        corner.folder.mkdir(parents=True, exist_ok=True)
-        BENCHES[args.bench](corner)
-    except (BenchError, ValueError) as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(channel.main(benches=BENCHES, description=__doc__))

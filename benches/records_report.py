@@ -6,7 +6,6 @@ import math
 import re
 import shlex
 import sys
-import tomllib
 from collections import Counter, namedtuple
 from pathlib import Path
 
@@ -16,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import records  # noqa: E402
+from crossings_report import LogError, read_config, table  # noqa: E402
 
 ROOT = HERE.parent
 CONFIG = ROOT / "benches" / "records.toml"
@@ -186,14 +186,11 @@ def corner_words(corner):
     return f"{corner} ({entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C{passives})"
 
 
-def config_corners(path=CONFIG, seen=None):
-    seen = set() if seen is None else seen
-    if path in seen:
-        raise ReportError(f"{path} is included twice")
-    seen.add(path)
-    data = tomllib.loads(Path(path).read_text())
-    corners = config_corners(ROOT / data["include"], seen) if "include" in data else []
-    return corners + data.get("corner", [])
+def config_corners(path=CONFIG):
+    try:
+        return read_config(path)["corner"]
+    except LogError as error:
+        raise ReportError(str(error)) from None
 
 
 def extracted(run):
@@ -216,12 +213,6 @@ def extracted(run):
 def words(names):
     names = list(names)
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(item).replace("|", "\\|") for item in row) + " |" for row in rows]
-    return lines
 
 
 def run_table(record, run, schematics):
