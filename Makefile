@@ -40,8 +40,8 @@ crossings: setup layout
 	  for bench in $(BLOCK_BENCHES) $(CROSSING_BENCHES); do \
 	    { $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
 	      || echo "FAILED $$bench $$corner"; } 2>&1 | tee -a build/crossings.log; done; done
-	$(PYTHON) benches/crossings_report.py build/crossings.log --benches "$(BLOCK_BENCHES) $(CROSSING_BENCHES)" \
-	  --output doc/crossings.md
+	$(PYTHON) benches/crossings_report.py build/crossings.log --runs build/crossings --benches "$(CROSSING_BENCHES)" \
+	  --blocks "$(BLOCK_BENCHES)" --output doc/crossings.md
 	@! grep -q '^FAILED' build/crossings.log
 
 # Records too long for CI. Each target writes its own section of doc/records.md from its log in build/records.

@@ -40,7 +40,7 @@ NOISE_CLASSES = {
 }
 BIAS_INSTANCES = ("xbias", "xfdac", "xqdac")
 SOURCE_RESISTORS = ("rin", "rcm")
-CORE_PORTS = ("in", "vcm", "bp", "lp", "vtail", "vtailq", "vcasp", "vbn", "vcasn", "vdd", "vss")
+CORE_PORTS = ("in", "vcm", "bp", "lp", "vtail", "vtailq", "vcasp", "vbn", "vbnq", "vcasn", "vdd", "vss")
 # ota_bd's devices by name, which give the schematic's count of each class
 OTA_DEVICE_CLASSES = {
     "xmp": "input", "xmn": "input",
@@ -230,7 +230,7 @@ def terminal_class(nodes, ports=CORE_PORTS):
     drain, gate, source, bulk, model = nodes
     model = model.lower()
     if "nfet" in model:
-        if gate == "vbn":
+        if gate in ("vbn", "vbnq"):
             return "sink"
         if gate == "vcasn":
             return "cascode"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write one record's section of doc/records.md, and its CSV, from the log of its make target."""
+"""Write one record's section of doc/records.md, and its CSV, from the run folder of its make target."""
 
 import argparse
 import math
@@ -15,14 +15,13 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import records  # noqa: E402
-from crossings_report import LogError, read_config, table  # noqa: E402
+from crossings_report import RunError as ReportError  # noqa: E402
+from crossings_report import bench_rows, read_config, read_run, table  # noqa: E402
 
 ROOT = HERE.parent
 CONFIG = ROOT / "benches" / "records.toml"
 SCRIPT = "benches/records_report.py"
 TARGET_HZ = 954.0
-F0_LOW_HZ, F0_HIGH_HZ = 915.84, 992.16
-CORE = "bpf_core"
 
 Record = namedtuple("Record", "target title bench corners samples")
 RECORDS = {
@@ -36,11 +35,8 @@ RECORDS = {
 COMMAND = re.compile(r"^\$ (.*)$")
 ELAPSED = re.compile(r"^elapsed (\d+) s$")
 FAILED = re.compile(r"^FAILED (\S+) (\S+)$")
-RESULT = re.compile(r"^(\S+) (\S+)( mismatch)?: (.*)$")
-ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-RUNS = re.compile(r"^Not a sign-off\. (.*); runs in (\S+)$")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-FIGURE = re.compile(r"^[A-Za-z_][\w.]*=\S+$")
+SAMPLE = re.compile(r"^typical sample (\d+)$")
 
 INTRO = """\
 # Records outside CI
@@ -53,15 +49,13 @@ their own make targets and keep the results here.
 Every record simulates the extracted core. benches/records.toml includes signoff/channel.toml whole and adds only
 the benches of benches/records.py, which build their decks as the channel benches of benches/channel.py do:
 100 kOhm sources on in and vcm, 2 pF on out, and the bias tree, the DACs and the buffer from their schematics with
-the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the log of that run in
-build/records/, so the sections may come from different runs.
+the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the run folder that
+its `signoff sim` leaves in build/records/, so the sections may come from different runs. Row values and verdicts
+are signoff's, from the spec/values.csv and spec/table.md of that folder. The sweeps and per-sample figures are
+the benches' own files in the folder of each corner and sample.
 """
 
 PENDING = "Not run yet. `make {target}` writes this section."
-
-
-class ReportError(Exception):
-    pass
 
 
 # Log of a make target
@@ -69,69 +63,59 @@ class ReportError(Exception):
 class Run:
     def __init__(self):
         self.commands = []
-        self.results = {}
-        self.mismatch = {}
-        self.rows = {}
         self.failed = []
-        self.errors = []
-        self.folders = []
-        self.netlists = []
         self.seconds = 0
+        self.folder = None
+        self.verdicts = {}
+        self.failures = []
 
 
 def parse_log(text, source="log"):
-    """Commands, results, row verdicts, run folders and failures of one record's log."""
+    """The command, wall time and FAILED lines that the make target adds to signoff's output."""
     run = Run()
-    last = None
     for number, line in enumerate(text.splitlines(), start=1):
-        where = f"{source}:{number}"
         line = line.rstrip()
-        if not line.strip() or line.startswith("note:"):
-            continue
         match = COMMAND.match(line)
         if match:
             run.commands.append(match[1])
-            last = None
-            continue
-        match = ELAPSED.match(line)
-        if match:
+        elif line.startswith("elapsed"):
+            match = ELAPSED.match(line)
+            if not match:
+                raise ReportError(f"{source}:{number}: cannot read {line!r}")
             run.seconds += int(match[1])
-            continue
-        match = FAILED.match(line)
-        if match:
+        elif line.startswith("FAILED"):
+            match = FAILED.match(line)
+            if not match:
+                raise ReportError(f"{source}:{number}: cannot read {line!r}")
             run.failed.append((match[1], match[2]))
-            continue
-        if line.startswith("SIGNOFF ERROR:"):
-            run.errors.append(line)
-            continue
-        match = RUNS.match(line)
-        if match:
-            run.netlists.append(match[1])
-            run.folders.append(Path(match[2]))
-            last = None
-            continue
-        match = ROW.match(line)
-        if match:
-            if last is None:
-                raise ReportError(f"{where}: a row verdict follows no result")
-            run.rows.setdefault(last, {})[match[1]] = (match[2].strip(), match[3].strip())
-            continue
-        match = RESULT.match(line)
-        if not match:
-            raise ReportError(f"{where}: cannot read {line!r}")
-        key = (match[1], match[2])
-        if match[3]:
-            run.mismatch[key] = match[4]
-            continue
-        if key in run.results:
-            raise ReportError(f"{where}: a second result for {match[1]} at {match[2]}")
-        pieces = match[4].split(", ")
-        run.results[key] = dict(piece.split("=", 1) for piece in pieces) if all(
-            FIGURE.match(piece) for piece in pieces) else match[4]
-        last = key
-    if not run.commands:
-        raise ReportError(f"{source}: no command in the log")
+    if len(run.commands) != 1:
+        raise ReportError(f"{source}: {len(run.commands)} commands in the log, expected one")
     return run
+
+
+def check_command(record, command):
+    """The run folder that the command names with --out, and what differs from the record's own run."""
+    try:
+        words = shlex.split(command)
+    except ValueError as error:
+        raise ReportError(f"cannot read the command {command!r}: {error}") from None
+    options = {}
+    for index, word in enumerate(words):
+        if word.startswith("--"):
+            options[word] = words[index + 1] if index + 1 < len(words) else ""
+    if not options.get("--out"):
+        raise ReportError(f"the command {command!r} names no run folder with --out")
+    failures = []
+    if words[1:4] != ["sim", "benches/records.toml", record.bench]:
+        failures.append(f"the command {command!r} is not a signoff sim of {record.bench} in benches/records.toml")
+    if options.get("--corner") != ",".join(record.corners):
+        failures.append(f"the command runs the corners {options.get('--corner')}, the record has "
+                        f"{','.join(record.corners)}")
+    if record.samples and options.get("--samples") != str(record.samples):
+        failures.append(f"the command runs {options.get('--samples')} samples, the record has {record.samples}")
+    if "--schematic" in options:
+        failures.append("the command simulates the schematic of the core")
+    return Path(options["--out"]), failures
 
 
 def read_figures(path):
@@ -166,19 +150,21 @@ def need(figures, name, where):
     return figures[name]
 
 
-def run_folder(run, bench, corner, command):
-    """The folder of one bench and corner, from the 'runs in' line that follows its command."""
-    for folder in run.folders:
-        candidate = folder / bench / corner
-        if candidate.is_dir():
-            return candidate
-    raise ReportError(f"no run folder of {bench} at {corner} under {', '.join(map(str, run.folders)) or 'none'}"
-                      f" (from {command})")
+def corner_figures(record, run):
+    """corner -> the figures of its command.log; a corner without one is a failure."""
+    found = {}
+    for corner in record.corners:
+        path = run.folder / "spec" / record.bench / corner / "command.log"
+        if path.is_file():
+            found[corner] = read_figures(path), path
+        else:
+            run.failures.append(f"{record.bench} at {corner}: no {path}")
+    return found
 
 
-def corner_words(corner):
+def corner_words(corner, config):
     """The corner as the configuration sets it: process, supply, temperature and passives."""
-    found = [entry for entry in config_corners() if entry["name"] == corner]
+    found = [entry for entry in config["corner"] if entry["name"] == corner]
     if len(found) != 1:
         raise ReportError(f"the configuration has no corner {corner}")
     entry = found[0]
@@ -186,26 +172,17 @@ def corner_words(corner):
     return f"{corner} ({entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C{passives})"
 
 
-def config_corners(path=CONFIG):
-    try:
-        return read_config(path)["corner"]
-    except LogError as error:
-        raise ReportError(str(error)) from None
-
-
-def extracted(run):
-    """The cells simulated from schematics, from signoff's line; the core must not be one of them."""
-    if not run.netlists:
-        raise ReportError("the log names no netlist")
-    cells = set()
-    for text in run.netlists:
-        match = re.match(r"^Schematic of (.*)$", text)
-        if not match:
-            raise ReportError(f"the netlist {text!r} is not the extracted core with schematics around it")
-        cells.update(name.strip() for name in match[1].replace(" and ", ", ").split(","))
-    if CORE in cells:
-        raise ReportError(f"{CORE} was simulated from its schematic, not from its extraction")
-    return sorted(cells)
+def netlist_words(record, config):
+    """The bench's cells, drawn ones from their extraction and the others from their schematics."""
+    found = [entry for entry in config["bench"] if entry["name"] == record.bench]
+    if len(found) != 1:
+        raise ReportError(f"the configuration has no bench {record.bench}")
+    cells = found[0].get("cell", [])
+    drawn = [entry["name"] for entry in config["cell"] if entry.get("layout") and entry["name"] in cells]
+    plain = [name for name in cells if name not in drawn]
+    parts = [f"{words(drawn)} extracted from {'its layout' if len(drawn) == 1 else 'their layouts'}"] if drawn else []
+    parts += [f"{words(plain)} from {'its schematic' if len(plain) == 1 else 'their schematics'}"] if plain else []
+    return ", ".join(parts) or "none named"
 
 
 # Tables
@@ -215,8 +192,8 @@ def words(names):
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
-def run_table(record, run, schematics):
-    corners = ", ".join(corner_words(corner) for corner in record.corners)
+def run_table(record, run, config):
+    corners = ", ".join(corner_words(corner, config) for corner in record.corners)
     if not run.seconds:
         wall = "not logged"
     else:
@@ -224,143 +201,105 @@ def run_table(record, run, schematics):
     rows = [["Make target", f"`make {record.target}`"],
             ["Configuration", "benches/records.toml"],
             ["Corners" if len(record.corners) > 1 else "Corner", corners],
-            ["Netlist", f"{CORE} extracted from its layout, {words(schematics)} from their schematics"],
+            ["Netlist", netlist_words(record, config)],
+            ["Run folder", str(run.folder)],
             ["Wall time", wall]]
     rows += [["Command", f"`{command}`"] for command in run.commands]
     return table(["Run", ""], rows)
 
 
-def check_failures(record, run):
-    """Failures in the log for this record, as lines for the document."""
-    failures = [f"{bench} at {corner}: signoff sim exited with an error" for bench, corner in run.failed]
-    failures += [error for error in run.errors]
-    failures += [f"the command {command!r} is not a signoff sim of {record.bench} in benches/records.toml"
-                 for command in run.commands if f" sim benches/records.toml {record.bench} " not in f" {command} "]
-    for corner in record.corners:
-        result = run.results.get((record.bench, corner))
-        if result is None:
-            failures.append(f"{record.bench} at {corner}: no result in the log")
-        elif isinstance(result, str):
-            failures.append(f"{record.bench} at {corner}: {result}")
-        if record.samples:
-            spread = run.mismatch.get((record.bench, corner))
-            if spread is None:
-                failures.append(f"{record.bench} at {corner}: no mismatch run in the log")
-            elif not all(FIGURE.match(piece.split("(")[0]) for piece in spread.split(", ")):
-                failures.append(f"{record.bench} at {corner}, mismatch: {spread}")
-    return failures
-
-
 # mc200
 
-def mc_statistics(f0_by_sample, low=F0_LOW_HZ, high=F0_HIGH_HZ):
-    """Mean, sample standard deviation, lowest and highest with their samples, and the count outside the range."""
+def mc_statistics(f0_by_sample):
+    """Mean, sample standard deviation, and the lowest and highest with their samples."""
     if len(f0_by_sample) < 2:
         raise ReportError(f"{len(f0_by_sample)} samples are too few for a spread")
     samples = sorted(f0_by_sample)
     values = np.array([f0_by_sample[sample] for sample in samples])
     lowest = samples[int(np.argmin(values))]
     highest = samples[int(np.argmax(values))]
-    outside = [sample for sample in samples if not low <= f0_by_sample[sample] <= high]
     return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
-            "lowest": (f0_by_sample[lowest], lowest), "highest": (f0_by_sample[highest], highest),
-            "outside": outside}
+            "lowest": (f0_by_sample[lowest], lowest), "highest": (f0_by_sample[highest], highest)}
 
 
-def read_values(path, row):
-    """sample -> value of one mismatch row in signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"missing {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise ReportError(f"{path}: unexpected header {lines[:1]}")
+def sample_values(verdict):
+    """sample -> value of a mismatch row, from its lines in values.csv."""
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) < 3:
-            raise ReportError(f"{path}:{number}: cannot read {line!r}")
-        if fields[0] != row:
-            continue
-        match = re.match(r"^\S+ sample (\d+)$", fields[1])
+    for value in verdict.values:
+        match = SAMPLE.match(value.where)
         if not match:
-            raise ReportError(f"{path}:{number}: {fields[1]!r} names no sample")
-        try:
-            found[int(match[1])] = float(fields[2])
-        except ValueError:
-            raise ReportError(f"{path}:{number}: {fields[2]!r} is not a number") from None
-    if not found:
-        raise ReportError(f"{path} has no values of {row}")
+            raise ReportError(f"values.csv: {value.where!r} names no sample of the typical corner")
+        if int(match[1]) in found:
+            raise ReportError(f"values.csv: sample {match[1]} is there twice")
+        found[int(match[1])] = value.value
     return found
 
 
-def section_mc200(record, run, csv_path):
-    schematics = extracted(run)
-    failures = check_failures(record, run)
+def section_mc200(record, run, csv_path, config):
     lines = ["Each mismatch sample of the kit at the typical corner is trimmed as model/trim.py does it. One AC "
              "reading of f0 at code 16 and Q code 2 picks the code from the table, and f0 is then measured at that "
              "code and Q code 2. This is the channel's own trim bench, run with 200 samples in place of the 20 of "
-             "CI. signoff draws the samples with fixed seeds, so a sample keeps its number from run to run.", ""]
-    lines += run_table(record, run, schematics) + [""]
+             "CI. signoff draws the samples with fixed seeds, so a sample keeps its number from run to run. The "
+             "trimmed f0 of every sample is signoff's value of the row f0_trimmed_mismatch, and its f16 and code "
+             "come from the bench's command.log in the folder of that sample.", ""]
+    lines += run_table(record, run, config) + [""]
+    nominal, spread = (run.verdicts.get(name) for name in ("f0_trimmed", "f0_trimmed_mismatch"))
+    if not nominal or not spread or nominal.worst is None or spread.worst is None:
+        return lines
 
+    f0s = sample_values(spread)
+    if sorted(f0s) != list(range(1, record.samples + 1)):
+        run.failures.append(f"values.csv holds samples {min(f0s)} to {max(f0s)} ({len(f0s)} of them) of "
+                            f"f0_trimmed_mismatch, the record has 1 to {record.samples}")
     samples = {}
-    if not failures:
-        folder = run_folder(run, record.bench, "typical", run.commands[0])
-        values = read_values(folder.parent.parent / "values.csv", "f0_trimmed_mismatch")
-        for sample in range(1, record.samples + 1):
-            where = folder.parent / f"typical_sample_{sample}" / "command.log"
-            if not where.is_file():
-                failures.append(f"sample {sample}: no command.log")
-                continue
-            figures = read_figures(where)
-            entry = tuple(need(figures, name, where) for name in ("f16_hz", "code", "f0_hz"))
-            if sample not in values or abs(values[sample] - entry[2]) > 0.01:
-                raise ReportError(f"sample {sample}: f0 {entry[2]} in {where} against {values.get(sample)} in "
-                                  "values.csv")
-            samples[sample] = entry
-        extra = sorted(set(values) - set(samples))
-        if extra:
-            failures.append(f"values.csv holds samples beyond {record.samples}: {extra[:5]}")
+    for sample, f0 in sorted(f0s.items()):
+        where = run.folder / "spec" / record.bench / f"typical_sample_{sample}" / "command.log"
+        if not where.is_file():
+            run.failures.append(f"sample {sample}: no {where}")
+            continue
+        figures = read_figures(where)
+        if not math.isclose(need(figures, "f0_hz", where), f0, rel_tol=1e-9):
+            raise ReportError(f"sample {sample}: f0 {figures['f0_hz']} in {where} against {f0} in values.csv")
+        samples[sample] = (need(figures, "f16_hz", where), need(figures, "code", where), f0)
+    if not samples:
+        return lines
 
-    if samples and not failures:
-        stats = mc_statistics({sample: entry[2] for sample, entry in samples.items()})
-        nominal = read_figures(folder / "command.log")
-        verdicts = run.rows.get((record.bench, "typical"), {})
-        row = verdicts.get("f0_trimmed_mismatch")
-        codes = Counter(int(entry[1]) for entry in samples.values())
-        f16 = np.array([entry[0] for entry in samples.values()])
-        lines += ["### Results", ""]
-        lines += table(["Figure", "Value"], [
-            ["Samples", len(samples)],
-            ["Nominal run (no mismatch)", f"f16 {nominal['f16_hz']:.2f} Hz, code {int(nominal['code'])}, "
-                                          f"f0 {nominal['f0_hz']:.2f} Hz"],
-            ["Mean of the trimmed f0", f"{stats['mean']:.2f} Hz"],
-            ["Sigma (sample standard deviation)", f"{stats['sigma']:.2f} Hz"],
-            ["Lowest", f"{stats['lowest'][0]:.2f} Hz, sample {stats['lowest'][1]}"],
-            ["Highest", f"{stats['highest'][0]:.2f} Hz, sample {stats['highest'][1]}"],
-            [f"Outside {F0_LOW_HZ} to {F0_HIGH_HZ} Hz", f"{len(stats['outside'])} of {len(samples)}"
-             + (" (samples " + ", ".join(map(str, stats["outside"])) + ")" if stats["outside"] else "")],
-            ["f16 before trim", f"{f16.mean():.1f} Hz mean, {f16.std(ddof=1):.1f} Hz sigma, "
-                                f"{f16.min():.1f} to {f16.max():.1f} Hz"],
-            ["signoff's row f0_trimmed_mismatch", f"{row[0]}, {row[1]}" if row else "not printed"],
-        ])
-        lines += ["", "Codes chosen by the trim:", ""]
-        chosen = sorted(codes)
-        lines += table(["Code", *map(str, chosen)], [["Samples", *(codes[code] for code in chosen)]])
-        lines += ["", "Trimmed f0 of every sample in Hz, ten samples a row:", ""]
-        ordered = sorted(samples)
-        rows = []
-        for start in range(0, len(ordered), 10):
-            group = ordered[start:start + 10]
-            rows.append([f"{group[0]} to {group[-1]}", *(f"{samples[sample][2]:.2f}" for sample in group)])
-        lines += table(["Samples", *(f"+{offset}" for offset in range(10))], rows)
-        if csv_path:
-            text = [f"# Generated by {SCRIPT} from {run.commands[0]}", "sample,f16_hz,code,f0_hz"]
-            text += [f"{sample},{samples[sample][0]},{int(samples[sample][1])},{samples[sample][2]}"
-                     for sample in ordered]
-            Path(csv_path).write_text("\n".join(text) + "\n")
-            lines += ["", f"The same figures are written to {csv_path}."]
-    return lines, failures
+    path = run.folder / "spec" / record.bench / "typical" / "command.log"
+    head = read_figures(path)
+    stats = mc_statistics({sample: entry[2] for sample, entry in samples.items()})
+    codes = Counter(int(entry[1]) for entry in samples.values())
+    f16 = np.array([entry[0] for entry in samples.values()])
+    lines += ["### Results", ""]
+    lines += table(["Figure", "Value"], [
+        ["Samples", len(samples)],
+        ["Nominal run (no mismatch)", f"f16 {need(head, 'f16_hz', path):.2f} Hz, code {int(need(head, 'code', path))}"
+                                      f", f0 {nominal.worst.value:.2f} Hz"],
+        ["Mean of the trimmed f0", f"{stats['mean']:.2f} Hz"],
+        ["Sigma (sample standard deviation)", f"{stats['sigma']:.2f} Hz"],
+        ["Lowest", f"{stats['lowest'][0]:.2f} Hz, sample {stats['lowest'][1]}"],
+        ["Highest", f"{stats['highest'][0]:.2f} Hz, sample {stats['highest'][1]}"],
+        ["f16 before trim", f"{f16.mean():.1f} Hz mean, {f16.std(ddof=1):.1f} Hz sigma, "
+                            f"{f16.min():.1f} to {f16.max():.1f} Hz"],
+        ["signoff's row f0_trimmed", f"{nominal.status} ({nominal.limit})"],
+        ["signoff's row f0_trimmed_mismatch", f"{spread.status} ({spread.limit})"],
+    ])
+    lines += ["", "Codes chosen by the trim:", ""]
+    chosen = sorted(codes)
+    lines += table(["Code", *map(str, chosen)], [["Samples", *(codes[code] for code in chosen)]])
+    lines += ["", "Trimmed f0 of every sample in Hz, ten samples a row:", ""]
+    ordered = sorted(samples)
+    rows = []
+    for start in range(0, len(ordered), 10):
+        group = ordered[start:start + 10]
+        rows.append([f"{group[0]} to {group[-1]}", *(f"{samples[sample][2]:.2f}" for sample in group)])
+    lines += table(["Samples", *(f"+{offset}" for offset in range(10))], rows)
+    if csv_path:
+        text = [f"# Generated by {SCRIPT} from {run.commands[0]}", "sample,f16_hz,code,f0_hz"]
+        text += [f"{sample},{samples[sample][0]},{int(samples[sample][1])},{samples[sample][2]}"
+                 for sample in ordered]
+        Path(csv_path).write_text("\n".join(text) + "\n")
+        lines += ["", f"The same figures are written to {csv_path}."]
+    return lines
 
 
 # thd-sweep
@@ -377,9 +316,7 @@ def sweep_points(figures, where):
     return sorted(points)
 
 
-def section_thd_sweep(record, run, csv_path):
-    schematics = extracted(run)
-    failures = check_failures(record, run)
+def section_thd_sweep(record, run, csv_path, config):
     lines = ["The channel is trimmed and set to Q code 0, and f0 of that Q code is measured at each corner. A sine "
              "at that f0 drives the source through the 100 kOhm resistor, one amplitude after the other in one "
              f"ngspice deck. Each amplitude runs {records.SWEEP_SETTLE_PERIODS + records.SWEEP_PERIODS} periods at "
@@ -387,16 +324,11 @@ def section_thd_sweep(record, run, csv_path):
              f"{records.SWEEP_PERIODS} whole periods, as the thd bench of CI takes it at 50 mVpp. The amplitude "
              f"at {records.THD_LEVEL_PCT:g} % THD is interpolated between the two sweep points around it, on log "
              "amplitude and log THD.", ""]
-    lines += run_table(record, run, schematics) + [""]
+    lines += run_table(record, run, config) + [""]
 
     sweeps = {}
     heads = {}
-    for corner in record.corners:
-        if (record.bench, corner) not in run.results or isinstance(run.results[(record.bench, corner)], str):
-            continue
-        command = next((text for text in run.commands if f"--corner {corner}" in text), run.commands[0])
-        where = run_folder(run, record.bench, corner, command) / "command.log"
-        figures = read_figures(where)
+    for corner, (figures, where) in corner_figures(record, run).items():
         points = sweep_points(figures, where)
         crossing = records.thd_crossing([a for a, _ in points], [t for _, t in points])
         printed = need(figures, "thd_1pct_reached", where)
@@ -431,7 +363,7 @@ def section_thd_sweep(record, run, csv_path):
             text += [f"{corner},{amplitude},{thd}" for corner in corners for amplitude, thd in sweeps[corner]]
             Path(csv_path).write_text("\n".join(text) + "\n")
             lines += ["", f"The sweep is written to {csv_path}."]
-    return lines, failures
+    return lines
 
 
 # noise-density
@@ -467,9 +399,7 @@ def numbers(rows, path):
     return table_
 
 
-def section_noise_density(record, run, csv_path):
-    schematics = extracted(run)
-    failures = check_failures(record, run)
+def section_noise_density(record, run, csv_path, config):
     lines = ["ngspice's noise analysis gives the density at out, trimmed and at Q code 2, and we refer it to the "
              "source in two ways. Divided by the gain at each frequency it is the density of a source that would "
              "give the same output. Divided by the gain at f0 it is the output density scaled to the centre of "
@@ -479,10 +409,11 @@ def section_noise_density(record, run, csv_path):
              "count of each class must equal the schematic's. Input pairs have their bulk on a signal well, fold "
              "sinks their gate on vbn, tails on vtail or vtailq and cascodes on vcasp or vcasn, and mirrors are "
              "gated from inside the core. The cascodes include the tail cascode of each OTA.", ""]
-    lines += run_table(record, run, schematics) + [""]
-    if not failures:
-        folder = run_folder(run, record.bench, "typical", run.commands[0])
-        figures = read_figures(folder / "command.log")
+    lines += run_table(record, run, config) + [""]
+    found = corner_figures(record, run)
+    if "typical" in found:
+        figures, where = found["typical"]
+        folder = where.parent
         path = folder / "density.csv"
         density = numbers(read_csv(path, ["freq_hz", "gain", "onoise_nv_rthz", "vin_nv_rthz",
                                           "vin_f0gain_nv_rthz"]), path)
@@ -528,14 +459,12 @@ def section_noise_density(record, run, csv_path):
             text += [f"{freq:.4f},{vin:.6g},{vin_f0:.6g},{gain:.6g}" for freq, gain, _, vin, vin_f0 in density]
             Path(csv_path).write_text("\n".join(text) + "\n")
             lines += ["", f"The whole sweep is written to {csv_path}."]
-    return lines, failures
+    return lines
 
 
 # overload
 
-def section_overload(record, run, csv_path):
-    schematics = extracted(run)
-    failures = check_failures(record, run)
+def section_overload(record, run, csv_path, config):
     period_ms = 1e3 / TARGET_HZ
     lines = [f"The channel is trimmed and set to Q code {records.OVERLOAD_QCODE}, and the vertical PNPs of the "
              "input pairs are attached as in the startup bench. The source gives a tone at f0 of that Q code, "
@@ -551,14 +480,10 @@ def section_overload(record, run, csv_path):
              f"burst at a fifth of the level ({records.OVERLOAD_MVPP / records.LINEAR_SCALE:g} mVpp, then "
              f"{records.SMALL_MVPP / records.LINEAR_SCALE:g} mVpp) is measured against its own clean run and "
              "shows how long the filter itself rings down.", ""]
-    lines += run_table(record, run, schematics) + [""]
+    lines += run_table(record, run, config) + [""]
     results = {}
-    for corner in record.corners:
-        if (record.bench, corner) not in run.results or isinstance(run.results[(record.bench, corner)], str):
-            continue
-        command = next((text for text in run.commands if f"--corner {corner}" in text), run.commands[0])
-        where = run_folder(run, record.bench, corner, command) / "command.log"
-        results[corner] = read_figures(where)
+    for corner, (figures, where) in corner_figures(record, run).items():
+        results[corner] = figures
         for name in ("code", "f0_q3_hz", "drop_ms", "bp_low_mv", "bp_high_mv", "lp_low_mv", "lp_high_mv",
                      "out_overload_mvpp", "out_clean_mvpp", "compression_pct", "overload_recovered",
                      "linear_recovered", "record_after_drop_ms"):
@@ -599,7 +524,7 @@ def section_overload(record, run, csv_path):
         else:
             lines += ["", "At every corner the overloaded channel is back no later than the fifth-level burst, so "
                       "the overload adds nothing to the filter's own ring-down."]
-    return lines, failures
+    return lines
 
 
 SECTIONS = {"mc200": section_mc200, "thd-sweep": section_thd_sweep, "noise-density": section_noise_density,
@@ -632,24 +557,43 @@ def document(old_text, name, body):
     sections[RECORDS[name].title] = body
     lines = [f"*Generated by {SCRIPT}. Each section is written from its own run, as its first line says. Edit the "
              "generator, not this file.*", "", INTRO]
-    for key, record in RECORDS.items():
+    for record in RECORDS.values():
         lines += [f"## {record.title}", "", sections.get(record.title) or PENDING.format(target=record.target), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
+def read_section(record, log_path, csv_path):
+    """The section's lines and its failures; a file that cannot be read raises ReportError."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read the log: {error}") from None
+    run = parse_log(text, str(log_path))
+    run.failures += [f"{bench} at {corners}: signoff sim ended with an error" for bench, corners in run.failed]
+    run.folder, differences = check_command(record, run.commands[0])
+    run.failures += differences
+    try:
+        config = read_config(CONFIG)
+        run.verdicts = read_run(run.folder, bench_rows(config, record.bench), record.corners)
+    except ReportError as error:
+        raise ReportError("; ".join([*run.failures, str(error)])) from None
+    run.failures += [f"row {name}: {verdict.status}" for name, verdict in run.verdicts.items()
+                     if verdict.kind == "failed"]
+    lines = SECTIONS[record.target](record, run, csv_path, config)
+    return lines, run.failures
+
+
 def section(name, log_path, csv_path, command):
     record = RECORDS[name]
-    head = [f"*Written by `{command}` from {log_path}, the log of `make {record.target}`.*", ""]
+    head = [f"*Written by `{command}` from {log_path}, the log of `make {record.target}`, and the run folder that "
+            "its command names.*", ""]
     readable = True
     try:
-        try:
-            text = Path(log_path).read_text()
-        except OSError as error:
-            raise ReportError(f"cannot read the log: {error}") from None
-        run = parse_log(text, str(log_path))
-        lines, failures = SECTIONS[name](record, run, csv_path)
+        lines, failures = read_section(record, log_path, csv_path)
     except ReportError as error:
         lines, failures, readable = ["The run could not be read, so this record has no result."], [str(error)], False
+    while lines and not lines[-1]:
+        lines.pop()
     if failures:
         lines += ["", "### Failures", "", *(f"- {failure}" for failure in failures)]
     return "\n".join(head + lines), failures, readable

@@ -168,7 +168,7 @@ def test_core_classes_of_the_flat_case():
     # the hand-written extraction has drain and source swapped on X3 and X7, and capacitors beside
     classes = records.core_classes((CASES / "flat_core_netlist.spice").read_text())
     assert classes == {**{f"x{index}": "input" for index in range(8)}, "x8": "cascode", "x9": "tail",
-                       "x10": "sink"}
+                       "x10": "sink", "x12": "sink"}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -269,14 +269,13 @@ def test_mc_statistics_known():
     assert stats["sigma"] == pytest.approx(np.std([950, 960, 910, 915.84], ddof=1))
     assert stats["lowest"] == (910.0, 3)
     assert stats["highest"] == (960.0, 2)
-    assert stats["outside"] == [3]
 
 
 def test_mc_statistics_worst_in_both_orders():
     stats = report.mc_statistics({1: 995.0, 2: 940.0, 3: 990.0})
-    assert stats["lowest"] == (940.0, 2) and stats["highest"] == (995.0, 1) and stats["outside"] == [1]
+    assert stats["lowest"] == (940.0, 2) and stats["highest"] == (995.0, 1)
     stats = report.mc_statistics({1: 940.0, 2: 995.0, 3: 990.0})
-    assert stats["lowest"] == (940.0, 1) and stats["highest"] == (995.0, 2) and stats["outside"] == [2]
+    assert stats["lowest"] == (940.0, 1) and stats["highest"] == (995.0, 2)
 
 
 def test_mc_statistics_needs_a_spread():
@@ -284,35 +283,48 @@ def test_mc_statistics_needs_a_spread():
         report.mc_statistics({1: 950.0})
 
 
-# Logs and figures
+# Logs, commands and figures
+
+@pytest.fixture(autouse=True)
+def record_config(monkeypatch):
+    monkeypatch.setattr(report, "CONFIG", CASES / "records_config.toml")
+
 
 def test_parse_log_known():
     run = report.parse_log((CASES / "records_known.log").read_text())
     assert run.commands == ["signoff sim benches/records.toml trim --corner typical --samples 3 -j 2 "
                             "--out build/records/mc200"]
-    assert run.results[("trim", "typical")] == {"f16_hz": "930.75", "code": "17", "f0_hz": "956.76"}
-    assert run.mismatch[("trim", "typical")].startswith("f16_hz=885.36..975.54(sigma 63.8)")
-    assert run.rows[("trim", "typical")]["f0_trimmed_mismatch"][0] == "met on the schematic"
-    assert run.netlists == ["Schematic of bias_tree, fdac, qdac, sf_buf"]
-    assert run.folders == [Path("build/records/mc200/spec")]
     assert run.seconds == 412
-    assert report.extracted(run) == ["bias_tree", "fdac", "qdac", "sf_buf"]
+    assert run.failed == []
+    run = report.parse_log("$ signoff sim x\nelapsed 30 s\nFAILED trim typical\nelapsed 12 s\n")
+    assert run.seconds == 42 and run.failed == [("trim", "typical")]
 
 
-def test_parse_log_rejects_garbled():
-    with pytest.raises(report.ReportError, match="cannot read"):
-        report.parse_log((CASES / "records_garbled.log").read_text())
-    with pytest.raises(report.ReportError, match="no command"):
-        report.parse_log("trim typical: f0_hz=950\n")
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "records_garbled.log").read_text(), "cannot read 'elapsed 412 seconds'"),
+    ("trim typical: f0_hz=950\n", "0 commands"),
+    ("$ signoff sim a\n$ signoff sim b\n", "2 commands"),
+    ("$ signoff sim a\nFAILED trim\n", "cannot read 'FAILED trim'"),
+])
+def test_parse_log_rejects_garbled(text, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.parse_log(text)
 
 
-def test_extracted_refuses_a_schematic_core():
-    run = report.parse_log("$ signoff sim x\nNot a sign-off. Schematic of bpf_core, sf_buf; runs in build/x\n")
-    with pytest.raises(report.ReportError, match="from its schematic"):
-        report.extracted(run)
-    run = report.parse_log("$ signoff sim x\nNot a sign-off. Configured netlists; runs in build/x\n")
-    with pytest.raises(report.ReportError):
-        report.extracted(run)
+def test_check_command():
+    record = report.RECORDS["mc200"]
+    folder, failures = report.check_command(
+        record, "signoff sim benches/records.toml trim --corner typical --samples 200 -j 2 --out build/records/mc200")
+    assert folder == Path("build/records/mc200") and failures == []
+    _, failures = report.check_command(
+        record, "signoff sim signoff/channel.toml trim --corner slow_cold --samples 20 --schematic --out x")
+    assert len(failures) == 4
+    assert "not a signoff sim of trim in benches/records.toml" in failures[0]
+    assert "corners slow_cold" in failures[1] and "20 samples" in failures[2] and "schematic" in failures[3]
+    with pytest.raises(report.ReportError, match="--out"):
+        report.check_command(record, "signoff sim benches/records.toml trim --corner typical --samples 200")
+    with pytest.raises(report.ReportError, match="cannot read the command"):
+        report.check_command(record, "signoff sim 'benches/records.toml")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -336,10 +348,18 @@ def test_read_figures_rejects(tmp_path, text, message):
 SWEEP_CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
+def spec_files(spec, name="records_norows"):
+    """signoff's values.csv and table.md of a run folder, from the case files."""
+    spec.mkdir(parents=True, exist_ok=True)
+    for suffix in ("values.csv", "table.md"):
+        (spec / suffix).write_text((CASES / f"{name}.{suffix}").read_text())
+
+
 def sweep_run(tmp_path, corners=SWEEP_CORNERS, scale=None):
     """A thd-sweep log and run folders with THD = scale * A^2 at each corner."""
     scale = scale or {"typical": 1e-5, "slow_cold": 1e-4, "fast_hot": 4e-5}
     spec = tmp_path / "thd_sweep" / "spec"
+    spec_files(spec)
     lines = [f"$ signoff sim benches/records.toml thd_sweep --corner {','.join(SWEEP_CORNERS)} -j 2 "
              f"--out {spec.parent}"]
     for corner in corners:
@@ -368,7 +388,9 @@ def test_thd_sweep_section_and_csv(tmp_path):
     assert text.startswith("*Generated by benches/records_report.py")
     assert "Not run yet. `make mc200` writes this section." in text
     section = text.split("## THD against input amplitude", 1)[1].split("\n## ", 1)[0]
-    assert "bpf_core extracted from its layout" in section
+    assert "| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |" \
+        in section
+    assert f"| Run folder | {tmp_path / 'thd_sweep'} |" in section
     assert "| Wall time | 4.0 min |" in section
     # 1e-5 A^2 reaches 1 % at 316 mVpp, beyond the sweep; 1e-4 A^2 at 100 mVpp, 4e-5 A^2 at 158 mVpp
     assert "| Amplitude at 1 % THD | not reached up to 200 mVpp | 100.0 mVpp | 158.1 mVpp |" in section
@@ -401,7 +423,8 @@ def test_thd_sweep_section_with_a_missing_corner(tmp_path, capsys):
     output = tmp_path / "records.md"
     assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 1
     text = output.read_text()
-    assert "- thd_sweep at slow_cold: no result in the log" in text
+    assert "- thd_sweep at typical,slow_cold,fast_hot: signoff sim ended with an error" in text
+    assert "- thd_sweep at slow_cold: no " in text
     assert "| THD at 10 mVpp (%) | 0.0010 | 0.0040 |" in text
     assert "slow_cold" in capsys.readouterr().err
 
@@ -420,79 +443,152 @@ def test_thd_sweep_section_with_a_garbled_run(tmp_path):
     assert "cannot read the log" in output.read_text()
 
 
-def mc_run(tmp_path, f0s):
+@pytest.mark.parametrize("name, text, message", [
+    ("values.csv", None, "missing"),
+    ("table.md", None, "missing"),
+    ("values.csv", "", "header"),
+    ("table.md", "", "header"),
+    ("values.csv", "row,where,value,unit,netlist\nf0_trimmed,typical,950,Hz,layout\n", "the configuration lacks"),
+    ("table.md", "| Row | Limit |\n|---|---|\n", "header"),
+])
+def test_sections_need_signoffs_files(tmp_path, name, text, message):
+    log = sweep_run(tmp_path)
+    path = tmp_path / "thd_sweep" / "spec" / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    output = tmp_path / "records.md"
+    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 2
+    section = output.read_text().split("## THD against input amplitude", 1)[1]
+    assert "The run could not be read, so this record has no result." in section
+    assert message in section and "### Results" not in section
+
+
+def mc_run(tmp_path, case="records_mc"):
+    """An mc200 log over 3 samples, with signoff's files from the case and each sample's command.log."""
     spec = tmp_path / "mc200" / "spec"
-    values = ["row,where,value,unit,netlist", "f0_trimmed,typical,956.76,Hz,schematic"]
-    for sample, f0 in enumerate([None, *f0s]):
+    spec_files(spec, case)
+    values = {row.where: row.value for row in report.read_run(
+        spec.parent, report.bench_rows(report.read_config(report.CONFIG), "trim"), ["typical"])
+        ["f0_trimmed_mismatch"].values}
+    for sample in range(4):
         folder = spec / "trim" / ("typical" if sample == 0 else f"typical_sample_{sample}")
         folder.mkdir(parents=True)
-        f0 = 956.76 if f0 is None else f0
+        f0 = values.get(f"typical sample {sample}", 956.76)
         code = 17 if sample % 2 else 16
         (folder / "command.log").write_text(f"f16_hz = {900 + sample}\ncode = {code}\nf0_hz = {f0}\n")
-        if sample:
-            values.append(f"f0_trimmed_mismatch,typical sample {sample},{f0},Hz,schematic")
-    (spec / "values.csv").write_text("\n".join(values) + "\n")
     log = tmp_path / "mc200.log"
     log.write_text(
-        f"$ signoff sim benches/records.toml trim --corner typical --samples {len(f0s)} -j 2 --out {spec.parent}\n"
+        f"$ signoff sim benches/records.toml trim --corner typical --samples 3 -j 2 --out {spec.parent}\n"
         "trim typical: f16_hz=900, code=16, f0_hz=956.76\n"
-        f"trim typical mismatch: f16_hz=901..903(sigma 1), code=16..17(sigma 0.5), "
-        f"f0_hz={min(f0s)}..{max(f0s)}(sigma 1)\n"
-        f"row f0_trimmed_mismatch, met on the schematic: {min(f0s)} Hz (at least 915.84, at most 992.16) at "
-        f"typical sample 1; {len(f0s)} values from {min(f0s)} to {max(f0s)}\n"
         f"Not a sign-off. Schematic of bias_tree, fdac, qdac, sf_buf; runs in {spec}\n"
         "elapsed 30 s\n")
     return log
 
 
-def test_mc200_section(tmp_path, monkeypatch):
+@pytest.fixture
+def three_samples(monkeypatch):
     monkeypatch.setitem(report.RECORDS, "mc200", report.RECORDS["mc200"]._replace(samples=3))
-    log = mc_run(tmp_path, [950.5, 994.0, 930.25])
+
+
+def test_mc200_section(tmp_path, three_samples):
+    log = mc_run(tmp_path)
     output, csv = tmp_path / "records.md", tmp_path / "mc200.csv"
     assert report.main(["mc200", str(log), "--output", str(output), "--csv", str(csv)]) == 0
     text = output.read_text()
+    assert "| Nominal run (no mismatch) | f16 900.00 Hz, code 16, f0 956.76 Hz |" in text
     assert "| Lowest | 930.25 Hz, sample 3 |" in text
-    assert "| Highest | 994.00 Hz, sample 2 |" in text
-    assert "| Outside 915.84 to 992.16 Hz | 1 of 3 (samples 2) |" in text
-    assert "| Mean of the trimmed f0 | 958.25 Hz |" in text
+    assert "| Highest | 984.00 Hz, sample 2 |" in text
+    assert "| Mean of the trimmed f0 | 954.92 Hz |" in text
+    assert "| signoff's row f0_trimmed_mismatch | met on the schematic (at least 915.84, at most 992.16) |" in text
     assert "| Code | 16 | 17 |" in text and "| Samples | 1 | 2 |" in text
-    assert "| 1 to 3 | 950.50 | 994.00 | 930.25 |" in text
+    assert "| 1 to 3 | 950.50 | 984.00 | 930.25 |" in text
     assert csv.read_text().splitlines()[1:3] == ["sample,f16_hz,code,f0_hz", "1,901.0,17,950.5"]
+
+
+def test_mc200_section_with_a_missed_row(tmp_path, three_samples):
+    log = mc_run(tmp_path)
+    table = tmp_path / "mc200" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 984 | Hz | typical sample 2 | 930.25 | 984 | met on the schematic |",
+                                               "| 984 | Hz | typical sample 2 | 930.25 | 984 | missed on the schematic |"))
+    log.write_text(log.read_text() + "FAILED trim typical\n")
+    output = tmp_path / "records.md"
+    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
+    text = output.read_text()
+    assert "| signoff's row f0_trimmed_mismatch | missed on the schematic (at least 915.84, at most 992.16) |" in text
+    assert "- trim at typical: signoff sim ended with an error" in text
 
 
 def test_mc200_section_with_a_missing_sample(tmp_path, monkeypatch):
     monkeypatch.setitem(report.RECORDS, "mc200", report.RECORDS["mc200"]._replace(samples=4))
-    log = mc_run(tmp_path, [950.5, 994.0, 930.25])
+    log = mc_run(tmp_path)
+    (tmp_path / "mc200" / "spec" / "trim" / "typical_sample_2" / "command.log").unlink()
     output = tmp_path / "records.md"
     assert report.main(["mc200", str(log), "--output", str(output)]) == 1
-    assert "- sample 4: no command.log" in output.read_text()
+    text = output.read_text()
+    assert "- values.csv holds samples 1 to 3 (3 of them) of f0_trimmed_mismatch, the record has 1 to 4" in text
+    assert "- the command runs 3 samples, the record has 4" in text
+    assert "- sample 2: no " in text
+    assert "| Samples | 2 |" in text
 
 
-def test_mc200_section_with_a_failed_sample(tmp_path, monkeypatch):
-    monkeypatch.setitem(report.RECORDS, "mc200", report.RECORDS["mc200"]._replace(samples=3))
-    log = mc_run(tmp_path, [950.5, 994.0, 930.25])
-    text = re.sub(r"(?m)^trim typical mismatch: .*$", "trim typical mismatch: 1 of 3 runs failed: the command of "
-                  "bench trim exited with 1", log.read_text())
-    log.write_text(text + "FAILED trim typical\n")
+def test_mc200_section_with_a_failed_sample(tmp_path, three_samples):
+    log = mc_run(tmp_path)
+    spec = tmp_path / "mc200" / "spec"
+    values = spec / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "sample" not in line))
+    table = spec / "table.md"
+    table.write_text(table.read_text().replace("| 984 | Hz | typical sample 2 | 930.25 | 984 | met on the schematic |",
+                                               "|  | Hz |  |  |  | not measured |"))
+    log.write_text(log.read_text() + "FAILED trim typical\n")
     output = tmp_path / "records.md"
     assert report.main(["mc200", str(log), "--output", str(output)]) == 1
     section = output.read_text()
-    assert "- trim at typical, mismatch: 1 of 3 runs failed" in section
-    assert "- trim at typical: signoff sim exited with an error" in section
+    assert "- row f0_trimmed_mismatch: not measured" in section
+    assert "- trim at typical: signoff sim ended with an error" in section
     assert "### Results" not in section
+
+
+def test_mc200_section_with_a_row_missing_from_the_table(tmp_path, three_samples):
+    log = mc_run(tmp_path)
+    spec = tmp_path / "mc200" / "spec"
+    table = spec / "table.md"
+    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
+    values = spec / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "sample" not in line))
+    output = tmp_path / "records.md"
+    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
+    assert "- row f0_trimmed_mismatch: not in table.md" in output.read_text()
+    assert "### Results" not in output.read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda spec: (spec / "trim" / "typical_sample_3" / "command.log").write_text(
+        "f16_hz = 903\ncode = 17\nf0_hz = 930.5\n"), "against 930.25 in values.csv"),
+    (lambda spec: (spec / "values.csv").write_text((spec / "values.csv").read_text().replace(
+        "typical sample 1,", "typical sample one,")), "names no sample"),
+    (lambda spec: (spec / "values.csv").write_text((spec / "values.csv").read_text().replace("984.0", "948.0")),
+     "is not in values.csv"),
+])
+def test_mc200_section_with_garbled_files(tmp_path, three_samples, change, message):
+    log = mc_run(tmp_path)
+    change(tmp_path / "mc200" / "spec")
+    output = tmp_path / "records.md"
+    assert report.main(["mc200", str(log), "--output", str(output)]) == 2
+    assert message in output.read_text()
 
 
 def single_run(tmp_path, bench, corners, files):
     """A log of one bench over some corners, with the given files in each corner's run folder."""
     spec = tmp_path / bench / "spec"
+    spec_files(spec)
     lines = [f"$ signoff sim benches/records.toml {bench} --corner {','.join(corners)} -j 2 --out {spec.parent}"]
     for corner in corners:
         folder = spec / bench / corner
         folder.mkdir(parents=True)
         for name, text in files[corner].items():
             (folder / name).write_text(text)
-        figures = report.read_figures(folder / "command.log")
-        lines.append(f"{bench} {corner}: " + ", ".join(f"{name}={value:g}" for name, value in figures.items()))
     lines += [f"Not a sign-off. Schematic of bias_tree, fdac, qdac, sf_buf; runs in {spec}", "elapsed 60 s"]
     log = tmp_path / f"{bench}.log"
     log.write_text("\n".join(lines) + "\n")
