@@ -6,7 +6,7 @@ Source-follower buffer into 2 pF
 .param amp=75m
 
 vsup vdd 0 {vdd}
-xbias vtail vtailq vbn vcasn vcasp vbuf vdd 0 bench_bias
+xbias vtail vtailq vbn vbnq vcasn vcasp vbuf vdd 0 bench_bias
 
 vin in 0 dc {vcm} ac 1 sin({vcm} {amp} 1k)
 xdut in out vbuf vdd 0 sf_buf

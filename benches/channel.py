@@ -249,24 +249,73 @@ def bench_thd(corner):
     print(f"thd_pct = {measure.thd(time[keep], vout[keep], f0):.4f}")
 
 
-def bench_power(corner):
-    code = trimmed_code(corner)
-    stop, start = 40e-3, 20e-3
-    body = "\n".join([
-        ".control",
-        f"tran 20u {stop} 0 20u",
-        "wrdata supply.txt i(Vdd)",
-        ".endc",
-    ])
-    simulate(corner, "power", channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body))
-    time, current = measure.read_wrdata(wrdata_file(corner, "supply.txt"))
+def split_supply(channel_text):
+    """bpf_channel with each block on its own supply node behind a 0 V ammeter, as bpf_channel_split.
+    Returns the subcircuit text and the ammeter of each block instance."""
+    match = re.search(r"(?ims)^\.subckt\s+bpf_channel\s+([^\n]*)\n(.*?)^\.ends", re.sub(r"\n\+", " ", channel_text))
+    if not match:
+        raise BenchError("no subcircuit bpf_channel to split")
+    ports = match[1].split()
+    if "vdd" not in ports:
+        raise BenchError("bpf_channel has no vdd port")
+    lines, meters = [], {}
+    for line in match[2].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x" and "vdd" in words[1:-1]:
+            block = words[-1].lower()
+            node = f"vdd_{words[0].lower()}"
+            meters[block] = f"vsup_{words[0].lower()}"
+            lines += [f"{meters[block]} vdd {node} dc 0",
+                      " ".join([words[0]] + [node if word == "vdd" else word for word in words[1:-1]] + [words[-1]])]
+        else:
+            lines.append(line)
+    if not meters:
+        raise BenchError("no block of bpf_channel takes vdd")
+    text = "\n".join([f".subckt bpf_channel_split {' '.join(ports)}", *lines, ".ends bpf_channel_split"]) + "\n"
+    return text, meters
+
+
+def average_current(time, current, start):
+    """Mean of a current over time >= start, trapezoidal."""
     keep = time >= start
     if keep.sum() < 10:
         raise BenchError("too few points in the averaging window")
+    return np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def bench_power(corner):
+    """Supply current of the trimmed channel at Q code 2, whole and by block, averaged over a quiet transient."""
+    code = trimmed_code(corner)
+    stop, start = 40e-3, 20e-3
+    split, meters = split_supply(CHANNEL_PATH.read_text())
+    (corner.folder / "bpf_channel_split.spice").write_text(split)
+    blocks = sorted(meters)
+    body = "\n".join([
+        ".control",
+        f"tran 20u {stop} 0 20u",
+        f"wrdata supply.txt i(Vdd) i(Vsupref) {' '.join(f'v.xch.{meters[block]}#branch' for block in blocks)}",
+        ".endc",
+    ])
+    deck = channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body)
+    reference = f"Iref vdd iref dc {IREF}"
+    if deck.count(reference) != 1 or deck.count(" bpf_channel\n") != 1:
+        raise BenchError("the power deck has no single reference source or channel instance to split")
+    deck = deck.replace(reference, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF}")
+    deck = deck.replace(" bpf_channel\n", " bpf_channel_split\n").replace(
+        f'.include "{CHANNEL_PATH}"', f'.include "{CHANNEL_PATH}"\n.include "bpf_channel_split.spice"')
+    simulate(corner, "power", deck)
+    time, total, reference, *by_block = measure.read_wrdata(wrdata_file(corner, "supply.txt"))
     # ngspice counts a source's current into its positive node, so the supply's own is negative
-    drawn = -np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    drawn = -average_current(time, total, start)
     if not drawn > 0:
         raise BenchError(f"the supply delivers no current ({drawn:g} A)")
+    parts = {"iref": average_current(time, reference, start)}
+    for block, current in zip(blocks, by_block):
+        parts[block] = average_current(time, current, start)
+    if abs(sum(parts.values()) - drawn) > 0.01 * drawn:
+        raise BenchError(f"the blocks draw {sum(parts.values()) * 1e9:.3f} nA of the supply's {drawn * 1e9:.3f} nA")
+    for block, current in parts.items():
+        print(f"idd_{block}_na = {current * 1e9:.3f}")
     print(f"idd_na = {drawn * 1e9:.3f}")
     print(f"power_nw = {drawn * corner.vdd * 1e9:.3f}")
 

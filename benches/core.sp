@@ -9,7 +9,7 @@ Band-pass core: centre frequency, Q, peak gain and node capacitances
 .param vcm=0.75
 
 vsup vdd 0 {vdd}
-xbias vtail vtailq vbn vcasn vcasp vbuf vdd 0 bench_bias it={it} itq={itq}
+xbias vtail vtailq vbn vbnq vcasn vcasp vbuf vdd 0 bench_bias it={it} itq={itq}
 
 * source impedances
 vsig src 0 dc {vcm} ac 1
@@ -17,12 +17,12 @@ rsig src in 100k
 vref cmsrc 0 dc {vcm}
 rref cmsrc vcm 100k
 
-xdut in vcm bp lp vtail vtailq vcasp vbn vcasn vdd 0 bpf_core
+xdut in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd 0 bpf_core
 
 * next stage and the wiring outside the core, as in bpf_channel
 xbuf bp out vbuf vdd 0 sf_buf
 cload out 0 2p
-xwires bp out vtail vtailq vbn vcasn vcasp vbuf 0 wire_loads
+xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf 0 wire_loads
 
 * injection for node capacitance
 iinjbp 0 bp dc 0 ac 0

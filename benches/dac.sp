@@ -3,8 +3,8 @@ Frequency DAC: OTA tail current and Gm at all 32 codes
 vsup vdd 0 {vdd}
 iref vdd iref 5n
 
-xbias iref vnref vcasn vcasp vbuf vdd 0 bias_tree
-xfdac vnref vcasn vcasp f4 f3 f2 f1 f0 vtail vbn vdd 0 fdac
+xbias iref vnref vcasn vcasp vbuf kick vdd 0 bias_tree
+xfdac vnref vcasn vcasp kick f4 f3 f2 f1 f0 vtail vbn vdd 0 fdac
 
 vf4 f4 0 0
 vf3 f3 0 0
@@ -13,7 +13,7 @@ vf1 f1 0 0
 vf0 f0 0 0
 
 * cascoded tail replica, drain at the input pair's source
-xtail tmid vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail tmid vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=5 mult=5
 xtailc tdrain vcasp tmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vtd tdrain 0 0.8
 

@@ -7,7 +7,7 @@ Bulk-driven OTA: bulk factor, Gm, output resistance, phase and headroom
 .param cnode=4.3p
 
 vsup vdd 0 {vdd}
-xbias vtail vtailq vbn vcasn vcasp vbuf vdd 0 bench_bias it={it}
+xbias vtail vtailq vbn vbnq vcasn vcasp vbuf vdd 0 bench_bias it={it}
 
 * Gm: output held at vcm, differential drive on the wells
 vinp inp 0 dc {vcm} ac 0.5

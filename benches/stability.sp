@@ -14,7 +14,7 @@ Channel stability: OTA3's Q-setting loop, and ota_bd in unity feedback on the bp
 Iinj 0 xch.bp dc 0 ac 0
 Vrin rin 0 dc 0.75 ac 0
 Vrout rout 0 dc 0.75
-Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd
+Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbnq xch.vcasn vdd 0 ota_bd
 
 * unity-feedback replica on the four kit units of the bp capacitor, which follow the corner
 * The inductor closes the loop at DC and the capacitor feeds the test signal.

@@ -2,14 +2,14 @@
 
 .include ota_bd.spice
 
-.subckt bpf_core in vcm bp lp vtail vtailq vcasp vbn vcasn vdd vss
+.subckt bpf_core in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd vss
 
 * integrators
 xota1 in vcm bp vtail vcasp vbn vcasn vdd vss ota_bd
 xota2 bp vcm lp vtail vcasp vbn vcasn vdd vss ota_bd
 
-* damping, Gm3 set by vtailq
-xota3 vcm bp bp vtailq vcasp vbn vcasn vdd vss ota_bd
+* damping, Gm3 set by vtailq and its fold sinks by vbnq, so OTA3 draws in proportion to its tail
+xota3 vcm bp bp vtailq vcasp vbnq vcasn vdd vss ota_bd
 
 * feedback from lp
 xota4 vcm lp bp vtail vcasp vbn vcasn vdd vss ota_bd

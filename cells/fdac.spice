@@ -1,6 +1,6 @@
 * Frequency DAC: fine stage (1 + n s) times coarse stage G^c, s = 3.0 %, G = 1.246
 
-.subckt fdac vnref vcasn vcasp f4 f3 f2 f1 f0 vtail vbn vdd vss
+.subckt fdac vnref vcasn vcasp kick f4 f3 f2 f1 f0 vtail vbn vdd vss
 
 * code complements
 * Inverters use L=1, since a minimum-length PFET leaks about 20 nA at the fast, hot corner.
@@ -14,33 +14,33 @@ xunitbot unitmid vnref vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 m=9 mult=9 as=2.
 xunittop fsum vnref unitmid vss sky130_fd_pr__nfet_01v8 w=28 l=2 m=9 mult=9 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ self-cascode, 40x the bottom's W/L
 
 * fine leg s (f0)
-* One s cell is five W=7.93 L=20 in series under a W=7.93 L=2 cascode, all gates on vnref, and
+* One s cell is five W=7.69 L=20 in series under a W=7.69 L=2 cascode, all gates on vnref, and
 * legs 2s and 4s are two and four cells. A series stack does not scale as 1/n in this model, so
 * the width was set by simulation to give s = 3.0 % at typical.
-xs1a s1a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ s cell, wide bin like the unit cell
-xs1b s1b vnref s1a vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ s cell
-xs1c s1c vnref s1b vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ s cell
-xs1d s1d vnref s1c vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ s cell
-xs1e s1e vnref s1d vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ s cell
-xs1top s1sw vnref s1e vss sky130_fd_pr__nfet_01v8 w=7.93 l=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ self-cascode, 50x the stack's W/L
+xs1a s1a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ s cell, wide bin like the unit cell
+xs1b s1b vnref s1a vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ s cell
+xs1c s1c vnref s1b vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ s cell
+xs1d s1d vnref s1c vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ s cell
+xs1e s1e vnref s1d vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ s cell
+xs1top s1sw vnref s1e vss sky130_fd_pr__nfet_01v8 w=7.69 l=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ self-cascode, 50x the stack's W/L
 xs1sw fsum f0 s1sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long, leaks far below the 75 pA leg
 
 * fine leg 2s (f1)
-xs2a s2a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ two s cells
-xs2b s2b vnref s2a vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ two s cells
-xs2c s2c vnref s2b vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ two s cells
-xs2d s2d vnref s2c vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ two s cells
-xs2e s2e vnref s2d vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ two s cells
-xs2top s2sw vnref s2e vss sky130_fd_pr__nfet_01v8 w=7.93 l=2 m=2 mult=2 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ self-cascode
+xs2a s2a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ two s cells
+xs2b s2b vnref s2a vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ two s cells
+xs2c s2c vnref s2b vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ two s cells
+xs2d s2d vnref s2c vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ two s cells
+xs2e s2e vnref s2d vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ two s cells
+xs2top s2sw vnref s2e vss sky130_fd_pr__nfet_01v8 w=7.69 l=2 m=2 mult=2 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ self-cascode
 xs2sw fsum f1 s2sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long for low leakage
 
 * fine leg 4s (f2)
-xs4a s4a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ four s cells
-xs4b s4b vnref s4a vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ four s cells
-xs4c s4c vnref s4b vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ four s cells
-xs4d s4d vnref s4c vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ four s cells
-xs4e s4e vnref s4d vss sky130_fd_pr__nfet_01v8 w=7.93 l=20 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ four s cells
-xs4top s4sw vnref s4e vss sky130_fd_pr__nfet_01v8 w=7.93 l=2 m=4 mult=4 as=2.3 ad=2.3 ps=16.44 pd=16.44 $ self-cascode
+xs4a s4a vnref vss vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ four s cells
+xs4b s4b vnref s4a vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ four s cells
+xs4c s4c vnref s4b vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ four s cells
+xs4d s4d vnref s4c vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ four s cells
+xs4e s4e vnref s4d vss sky130_fd_pr__nfet_01v8 w=7.69 l=20 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ four s cells
+xs4top s4sw vnref s4e vss sky130_fd_pr__nfet_01v8 w=7.69 l=2 m=4 mult=4 as=2.23 ad=2.23 ps=15.96 pd=15.96 $ self-cascode
 xs4sw fsum f2 s4sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long for low leakage
 
 * fine sum diode and its copy to the coarse stage
@@ -50,8 +50,8 @@ xfcopy fcmid fsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.5
 xfccasc cref vcasp fcmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the diode's cascode
 
 * coarse reference diode
-xcrefbot crefmid cref vss vss sky130_fd_pr__nfet_01v8 w=40.52 l=20 as=11.75 ad=11.75 ps=81.62 pd=81.62 $ sets I_T(16) = 7.5 nA, trimmed by simulation
-xcreftop cref cref crefmid vss sky130_fd_pr__nfet_01v8 w=162.08 l=2 as=47 ad=47 ps=324.74 pd=324.74 $ self-cascode, 4x the bottom's width
+xcrefbot crefmid cref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sets I_T(16), trimmed by simulation
+xcreftop cref cref crefmid vss sky130_fd_pr__nfet_01v8 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ self-cascode, 4x the bottom's width
 
 * coarse legs 1, G, G^2, G^3
 * Bottom widths are 38.65 um times G^c, each at 770 um2 of gate or more, and each leg passes
@@ -76,19 +76,20 @@ xc3top c3sw cref c3mid vss sky130_fd_pr__nfet_01v8 w=299 l=2 as=86.71 ad=86.71 p
 xc3swa c3x f3 c3sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, f3 high
 xc3swb vtail f4 c3x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, f4 high
 
-* tail gate, half the OTA tail
-* Copies are scaled by length at W=2. Narrower PMOS carry about as much as W=2 here, and series
-* stacks change the subthreshold slope, but W=2 L=16 stays at 0.50 of W=2 L=8 at every corner
-* and current.
-xtdiode tdx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half of the W=2 L=8 tail
+* tail gate, 0.40 of the OTA tail
+* Two of the tail's five W=4 L=20 units, so the ratio holds at every corner and code.
+xtdiode tdx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units
 xtdcasc vtail vcasp tdx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
-* fold-sink gate, half the fold sink
-* The copy is 3 % shorter than the tail diode because W=3 L=20 carries a little less than half
-* of W=3 L=10.
-xtcopy tcx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=15.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail diode copy, 3 % long trim
+* fold-sink gate, sinks at 0.75 of the tail
+xtcopy tcx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units, 0.40 I_T
 xtccasc vbn vcasp tcx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 xsdcasc vbn vcasn sdx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fold cascode geometry
-xsdiode sdx vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ half of the W=3 L=10 fold sink
+xsdiode sdx vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 0.40/0.75 of the W=3 L=10 sink, trimmed by simulation
+
+* power-up kick on the coarse gate
+* cref holds the coarse reference and legs, about 7,000 um2 of gate, which the 1 nA fine copy alone
+* would take several milliseconds to charge. The kick node is low only while the bias tree starts.
+xkickc cref kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, off leakage in the fA
 
 .ends fdac

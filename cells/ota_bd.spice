@@ -3,8 +3,9 @@
 .subckt ota_bd inp inn out vtail vcasp vbn vcasn vdd vss
 
 * tail
-* W=2 L=8 sets I_T from vtail, long for matching across codes
-XMT ntail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=1 mult=1
+* five W=4 L=20 units, 400 um2, because Q rests on the match of the tails of OTA2, OTA3 and OTA4;
+* the bias copies in fdac and qdac are two of the same unit, so each carries 0.40 of I_T
+XMT ntail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=5 mult=5
 * W=2 L=2 cascode at vcasp keeps I_T off the pair's source voltage
 XMTC source vcasp ntail vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=1 mult=1
 
@@ -14,7 +15,7 @@ XMTC source vcasp ntail vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 XMP foldp vss source inp sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=1 mult=1
 XMN foldn vss source inn sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=1 mult=1
 
-* fold sinks, I_T each
+* fold sinks, 0.75 I_T each, so each fold branch idles at a quarter of the tail
 * W=3 L=10: 30 um2 because their flicker noise dominates at the input
 XMSP foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=1 mult=1
 XMSN foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=1 mult=1

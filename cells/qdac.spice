@@ -1,6 +1,6 @@
 * Q DAC: vtailq = vtail times 1, 2/3, 1/2, 1/3 for q1 q0 = 00, 01, 10, 11
 
-.subckt qdac vtail vcasp vcasn q1 q0 vtailq vdd vss
+.subckt qdac vtail vcasp vcasn kick q1 q0 vtailq vbnq vdd vss
 
 * code complements
 * Inverters use L=1, since a minimum-length PFET leaks about 20 nA at the fast, hot corner.
@@ -9,16 +9,20 @@ xinv0n q0b q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42
 xinv1p q1b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long for low leakage
 xinv1n q1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long for low leakage
 
-* half-tail copy from vtail
-* W=2 L=16 is half of the W=2 L=8 tail within 0.3 % at every corner, and the vtailq diode below
-* is the same device, so the Q ratios come from the NMOS cells alone. The cells are
-* self-cascoded, so vcasn is not used here.
-xqin qinx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the tail by length, as the vtailq diode
+* tail copy from vtail
+* Two of the tail's five W=4 L=20 units, and the vtailq diode below is the same, so the Q ratios
+* come from the NMOS cells alone. Both grew to 160 um2 because their mismatch lands on Q whole.
+xqin qinx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units, 0.40 I_T
 xqincasc qin vcasp qinx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
 * NMOS diode, six self-cascoded cells (W=10 L=20 under W=40 L=2)
 xqdbot qdmid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ six cells, 1200 um2
 xqdtop qin qin qdmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=6 mult=6 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode, 40x the bottom's W/L
+
+* power-up kick on the cells' gate
+* qin holds the diode and leg cells, about 3,400 um2 of gate, which the 3 nA tail copy would take
+* milliseconds to charge after vtail settles.
+xkickq qin kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, off leakage in the fA
 
 * output legs
 * Weights in sixths: 2 always on, 1 off by q0, 2 off by q1, and 1 off by either. The sums give
@@ -40,8 +44,14 @@ xqdltop qdlsw qin qdlmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps
 xqdlswa qdlx q0b qdlsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q0 low
 xqdlswb vtailq q1b qdlx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q1 low
 
-* tail gate, half the OTA tail
-xqdiode qdx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the W=2 L=8 tail
+* damping tail gate
+xqdiode qdx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=19.4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 3 % shorter than xqin, to centre Q at code 3
 xqdcasc vtailq vcasp qdx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
+
+* damping fold-sink gate, the same chain as vbn in fdac but from vtailq
+xqscopy qsx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units
+xqsccasc vbnq vcasp qsx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
+xqsdcasc vbnq vcasn qsdx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fold cascode geometry
+xqsdiode qsdx vbnq vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as the vbn diode in fdac
 
 .ends qdac

@@ -161,7 +161,7 @@ PITCH = 0.8
 # rows, bottom up
 Y_VSS = 0.5          # p-tap row and vss bus under the NMOS row
 Y_NMOS = 1.5
-Y_C = 5.8            # channel C, over the NMOS row
+Y_C = 5.4            # channel C, over the NMOS row
 Y_RING_LOW = 10.6    # p-tap row under the input wells
 Y_INPUT = 11.69
 Y_RING_HIGH = 22.7
@@ -169,13 +169,15 @@ Y_B = 23.9           # channel B, between the input wells and the PMOS row
 Y_VDD_TAP = 31.9
 Y_PMOS = 32.81
 Y_A = 37.1           # channel A, over the PMOS row
+Y_TAIL = 41.0        # column of tail units, over channel A
+TAIL_PITCH = 5.2
 
 # met2 tracks of each channel, bottom up
-CHANNELS = ((Y_C, ("vcasn", "vbn", "foldp", "foldn", "mirror_c", "out")),
+CHANNELS = ((Y_C, ("vcasn", "vbn", "vbnq", "foldp", "foldn", "mirror_c", "out")),
             (Y_B, ("in", "vcm", "bp", "lp", "source", "mirror_b", "loadd", "loado",
                    "ntail", "vdd")),
             (Y_A, ("vcasp", "mirror_a", "vtail", "vtailq")))
-SHARED = ("vcasn", "vbn", "in", "vcm", "bp", "lp", "vdd", "vcasp", "vtail", "vtailq")
+SHARED = ("vcasn", "vbn", "vbnq", "in", "vcm", "bp", "lp", "vdd", "vcasp", "vtail", "vtailq")
 
 # each track is drawn at the end, across every via placed on it
 tracks = {}
@@ -204,7 +206,7 @@ def draw_tracks():
         strap(MET2, min(xs) - 0.3, y, max(xs) + 0.3, y)
 
 
-def ota(x0, name, inp, inn, out, tail):
+def ota(x0, name, inp, inn, out, tail, sink):
     for base, names in CHANNELS:
         for n, local in enumerate(names):
             if local not in SHARED:
@@ -213,16 +215,28 @@ def ota(x0, name, inp, inn, out, tail):
     def net(local):
         return f"{name}/{local}"
 
-    # PMOS row in the vdd well
-    t_s, t_d, t_g, t_head = mos(x0 + 1.5, Y_PMOS, 2, 8, "p")
+    # tail, five W=4 L=20 units in a column over channel A; sources left, drains right
+    # Tap strips on both sides of the column and a row over it keep every unit within the latch-up distance.
+    units = [mos(x0 + 2.0, Y_TAIL + k * TAIL_PITCH, 4, 20, "p") for k in range(5)]
+    t_s, t_d, t_g, _ = units[0]
+    tail_top = Y_TAIL + 5 * TAIL_PITCH
+    strap(MET1, t_s, Y_TAIL, t_s, tail_top + 0.2)
+    strap(MET1, t_d, Y_TAIL, t_d, Y_TAIL + 4 * TAIL_PITCH + 4)
+    strap(MET1, t_g, Y_TAIL, t_g, units[-1][3], 0.29)
+    tap(x0 + 1.0, Y_TAIL, x0 + 1.41, tail_top, "n", metal=True)
+    tap(x0 + 22.6, Y_TAIL, x0 + 23.01, tail_top, "n", metal=True)
+    tap(x0 + 1.0, tail_top, x0 + 23.01, tail_top + 0.41, "n", metal=True)
+    label(MET1, x0 + 12.0, tail_top + 0.205, "vdd")
+
+    # rest of the PMOS row in the vdd well
     tc_s, tc_d, tc_g, tc_head = mos(x0 + 11.08, Y_PMOS, 2, 2, "p")
     ldc_s, ldc_d, ldc_g, ldc_head = mos(x0 + 14.66, Y_PMOS, 2, 2, "p")
     ld_s, ld_d, ld_g, ld_head = mos(x0 + 18.24, Y_PMOS, 3, 10, "p")
     lo_s, lo_d, lo_g, lo_head = mos(x0 + 29.82, Y_PMOS, 3, 10, "p")
     loc_s, loc_d, loc_g, loc_head = mos(x0 + 41.4, Y_PMOS, 2, 2, "p")
 
-    # PMOS gates up to channel A
-    drop(t_g, t_head, tail, 0.29)
+    # PMOS gates to channel A; the tail's gate strap comes down from its column
+    drop(t_g, Y_TAIL, tail, 0.29)
     for gate, head in ((tc_g, tc_head), (ldc_g, ldc_head), (loc_g, loc_head)):
         drop(gate, head, "vcasp", 0.29)
     drop(ld_g, ld_head, net("mirror_a"), 0.29)
@@ -230,11 +244,13 @@ def ota(x0, name, inp, inn, out, tail):
 
     # PMOS sources and drains down to channel B, vdd sources through the well tap
     strap_end = Y_PMOS + 0.1
-    for pin in (t_s, ld_s, lo_s):
+    for pin in (ld_s, lo_s):
         drop(pin, strap_end, "vdd")
         mcon(pin, Y_VDD_TAP + 0.205)
+    drop(t_s, Y_TAIL, "vdd")
+    mcon(t_s, Y_VDD_TAP + 0.205)
     label(MET1, t_s, Y_VDD_TAP + 0.205, "vdd")
-    drop(t_d, strap_end, net("ntail"))
+    drop(t_d, Y_TAIL, net("ntail"))
     drop(tc_s, strap_end, net("ntail"))
     drop(tc_d, strap_end, net("source"))
     drop(ldc_s, strap_end, net("loadd"))
@@ -277,8 +293,8 @@ def ota(x0, name, inp, inn, out, tail):
 
     drop(cp_g, cp_head, "vcasn", 0.29)
     drop(cn_g, cn_head, "vcasn", 0.29)
-    drop(sp_g, sp_head, "vbn", 0.29)
-    drop(sn_g, sn_head, "vbn", 0.29)
+    drop(sp_g, sp_head, sink, 0.29)
+    drop(sn_g, sn_head, sink, 0.29)
 
     strap_end = Y_NMOS + 0.5
     drop(cp_s, strap_end, net("foldp"))
@@ -304,23 +320,23 @@ def ota(x0, name, inp, inn, out, tail):
     land(out_x, out)
 
     # port labels on the gate straps
-    label(MET1, t_g, t_head + 1.0, tail)
+    label(MET1, t_g, Y_TAIL - 1.0, tail)
     label(MET1, tc_g, tc_head + 1.0, "vcasp")
-    label(MET1, sp_g, sp_head + 0.5, "vbn")
+    label(MET1, sp_g, sp_head + 0.5, sink)
     label(MET1, cp_g, cp_head + 0.5, "vcasn")
 
 
 # OTA row, left to right; OTA2 and OTA4 set f0 together, so they sit side by side
-for index, (name, inp, inn, out, tail) in enumerate((
-        ("xota1", "in", "vcm", "bp", "vtail"),
-        ("xota2", "bp", "vcm", "lp", "vtail"),
-        ("xota4", "vcm", "lp", "bp", "vtail"),
-        ("xota3", "vcm", "bp", "bp", "vtailq"))):
-    ota(index * SLICE, name, inp, inn, out, tail)
+for index, (name, inp, inn, out, tail, sink) in enumerate((
+        ("xota1", "in", "vcm", "bp", "vtail", "vbn"),
+        ("xota2", "bp", "vcm", "lp", "vtail", "vbn"),
+        ("xota4", "vcm", "lp", "bp", "vtail", "vbn"),
+        ("xota3", "vcm", "bp", "bp", "vtailq", "vbnq"))):
+    ota(index * SLICE, name, inp, inn, out, tail, sink)
 row_right = 4 * SLICE
 
 # vdd well and its tap row, vss tap row, lower ring row
-box(NWELL, 0.6, Y_VDD_TAP - 0.18, row_right - 0.6, 36.5)
+box(NWELL, 0.6, Y_VDD_TAP - 0.18, row_right - 0.6, Y_TAIL + 5 * TAIL_PITCH + 0.59)
 tap(0.8, Y_VDD_TAP, row_right - 0.8, Y_VDD_TAP + 0.41, "n")
 tap(0.5, Y_VSS, row_right - 0.5, Y_VSS + 0.41, "p", metal=True)
 tap(0.5, Y_RING_LOW, row_right - 0.5, Y_RING_LOW + 0.41, "p")

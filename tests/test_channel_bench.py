@@ -224,3 +224,50 @@ def test_junction_leak_with_a_dead_pair_fails():
     currents[0] = currents[1] = 0.0
     with pytest.raises(channel.BenchError, match="no current"):
         channel.junction_leaks(devices, _printed([0.0] * 8, currents))
+
+
+# Supply split by block
+
+SPLIT_CASE = """* two blocks and a load
+.subckt bpf_channel in out vdd vss
+xone in mid vdd vss first
+xtwo mid out vdd
++ vss second
+xwires mid vss wire_loads
+.ends bpf_channel
+"""
+
+
+def test_split_supply_gives_each_block_its_meter():
+    text, meters = channel.split_supply(SPLIT_CASE)
+    assert meters == {"first": "vsup_xone", "second": "vsup_xtwo"}
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bpf_channel_split in out vdd vss"
+    assert "vsup_xone vdd vdd_xone dc 0" in lines
+    assert "xone in mid vdd_xone vss first" in lines
+    assert "xtwo mid out vdd_xtwo vss second" in lines
+    assert "xwires mid vss wire_loads" in lines
+    assert lines[-1] == ".ends bpf_channel_split"
+
+
+@pytest.mark.parametrize("text, message", [
+    (SPLIT_CASE.replace("bpf_channel", "other"), "no subcircuit bpf_channel"),
+    (SPLIT_CASE.replace(" vdd vss\n", " vss\n", 1), "no vdd port"),
+    (SPLIT_CASE.replace(" vdd ", " vsup ").replace("vdd\n", "vsup\n"), "no vdd port"),
+])
+def test_split_supply_refuses_a_channel_it_cannot_split(text, message):
+    with pytest.raises(channel.BenchError, match=message):
+        channel.split_supply(text)
+
+
+def test_average_current_over_the_window():
+    time = np.linspace(0, 2e-3, 201)
+    current = np.where(time < 1e-3, 5e-9, 2e-9) + 1e-9 * np.sin(2 * np.pi * 10e3 * time)
+    assert channel.average_current(time, current, 1e-3) == pytest.approx(2e-9, rel=1e-3)
+    assert channel.average_current(time, -current, 1e-3) == pytest.approx(-2e-9, rel=1e-3)
+
+
+def test_average_current_needs_points_in_the_window():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(channel.BenchError, match="too few points"):
+        channel.average_current(time, np.ones_like(time), 0.995e-3)
