@@ -2,7 +2,7 @@
 
 ROW_BENCHES := trim reach q noise thd power function stability startup nodes model
 BLOCK_BENCHES := ota core buffer bias dac qratio
-CROSSING_BENCHES := trim reach q thd startup stability
+CROSSING_BENCHES := trim reach q thd power startup stability
 CROSSING_CORNERS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
 	ss_hot_low ff_cold_high
 SIGNOFF := signoff

@@ -44,6 +44,12 @@ crossing into its own folder, CORNER/BENCH, and the verdicts below are copied fr
 leaves there, with the values from its spec/values.csv. A value is the worst that signoff names, and a mismatch
 row also gives the range over its samples. A row missing from the table, a row that was not measured, a missing
 or unreadable folder and a run that signoff sim ended with an error are shown as failed.
+
+The two Gm-ratio rows of the dac deck compare each part with the trim table, which holds the typical corner's
+ratios, and CI holds them over the mismatch run at typical. At a crossing the mean of the samples is that corner's
+own departure from the table, which the trim term of the model's error budget covers, while the trimmed centre
+frequency itself is held there by f0_trimmed and f0_trimmed_mismatch. Their misses at the crossings are listed,
+not mended (doc/notes/dac-ratio-rows-at-the-crossings.md).
 """
 
 BLOCKS_TEXT = """\

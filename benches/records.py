@@ -296,7 +296,11 @@ def schematic_counts(ota_text, core_text):
         name = words[0].lower()
         if name not in OTA_DEVICE_CLASSES:
             raise ValueError(f"ota_bd holds {words[0]}, which has no class")
-        per_ota[OTA_DEVICE_CLASSES[name]] = per_ota.get(OTA_DEVICE_CLASSES[name], 0) + 1
+        # an instance with m above 1 is drawn, and so extracted, as that many devices
+        copies = _mos_words(line)[2].get("m", "1")
+        if not copies.isdigit() or int(copies) < 1:
+            raise ValueError(f"{words[0]} of ota_bd has m={copies}")
+        per_ota[OTA_DEVICE_CLASSES[name]] = per_ota.get(OTA_DEVICE_CLASSES[name], 0) + int(copies)
     otas = sum(1 for line in core_text.splitlines() if line.split() and line.split()[-1].lower() == "ota_bd"
                and line.split()[0][0] in "xX")
     if not otas:

@@ -44,14 +44,14 @@ xs4top s4sw vnref s4e vss sky130_fd_pr__nfet_01v8 w=7.69 l=2 m=4 mult=4 as=2.23 
 xs4sw fsum f2 s4sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long for low leakage
 
 * fine sum diode and its copy to the coarse stage
-xfdiode fdmid fsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail geometry, 2.5 to 3 nA
+xfdiode fdmid fsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.0 to 1.2 nA
 xfdcasc fsum vcasp fdmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
-xfcopy fcmid fsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 with the diode
+xfcopy fcmid fsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.40 of the diode
 xfccasc cref vcasp fcmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the diode's cascode
 
 * coarse reference diode
-xcrefbot crefmid cref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sets I_T(16), trimmed by simulation
-xcreftop cref cref crefmid vss sky130_fd_pr__nfet_01v8 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ self-cascode, 4x the bottom's width
+xcrefbot crefmid cref vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ sets I_T(16), trimmed by simulation
+xcreftop cref cref crefmid vss sky130_fd_pr__nfet_01v8 w=64 l=2 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ self-cascode, 4x the bottom's width
 
 * coarse legs 1, G, G^2, G^3
 * Bottom widths are 38.65 um times G^c, each at 770 um2 of gate or more, and each leg passes
@@ -76,20 +76,21 @@ xc3top c3sw cref c3mid vss sky130_fd_pr__nfet_01v8 w=299 l=2 as=86.71 ad=86.71 p
 xc3swa c3x f3 c3sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, f3 high
 xc3swb vtail f4 c3x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, f4 high
 
-* tail gate, 0.40 of the OTA tail
-* Two of the tail's five W=4 L=20 units, so the ratio holds at every corner and code.
-xtdiode tdx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units
+* tail gate, 0.20 of the OTA tail
+* One of the tail's five W=4 L=20 units, so the ratio holds at every corner and code. Its mismatch is
+* common to all four OTAs, so it needs no more area than that.
+xtdiode tdx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=1 mult=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one tail unit
 xtdcasc vtail vcasp tdx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
-* fold-sink gate, sinks at 0.75 of the tail
-xtcopy tcx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units, 0.40 I_T
+* fold-sink gate, sinks at 0.76 of the tail
+xtcopy tcx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=1 mult=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one tail unit, 0.20 I_T
 xtccasc vbn vcasp tcx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 xsdcasc vbn vcasn sdx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fold cascode geometry
-xsdiode sdx vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 0.40/0.75 of the W=3 L=10 sink, trimmed by simulation
+xsdiode sdx vbn vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 as=0.48 ad=0.48 ps=3.86 pd=3.86 $ 0.27 of the W=3 L=10 sink's W/L, trimmed by simulation for 0.76 I_T
 
 * power-up kick on the coarse gate
-* cref holds the coarse reference and legs, about 7,000 um2 of gate, which the 1 nA fine copy alone
-* would take several milliseconds to charge. The kick node is low only while the bias tree starts.
+* cref holds the coarse reference and legs, about 7,000 um2 of gate, which the 0.4 nA fine copy alone
+* would take many milliseconds to charge. The kick node is low only while the bias tree starts.
 xkickc cref kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, off leakage in the fA
 
 .ends fdac

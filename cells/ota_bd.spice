@@ -15,7 +15,7 @@ XMTC source vcasp ntail vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4
 XMP foldp vss source inp sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=1 mult=1
 XMN foldn vss source inn sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=1 mult=1
 
-* fold sinks, 0.75 I_T each, so each fold branch idles at a quarter of the tail
+* fold sinks, 0.76 I_T each from fdac's vbn, so each fold branch idles near a quarter of the tail
 * W=3 L=10: 30 um2 because their flicker noise dominates at the input
 XMSP foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=1 mult=1
 XMSN foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=1 mult=1

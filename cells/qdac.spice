@@ -10,8 +10,9 @@ xinv1p q1b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 xinv1n q1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long for low leakage
 
 * tail copy from vtail
-* Two of the tail's five W=4 L=20 units, and the vtailq diode below is the same, so the Q ratios
-* come from the NMOS cells alone. Both grew to 160 um2 because their mismatch lands on Q whole.
+* Two of the tail's five W=4 L=20 units, and the vtailq diode below is the same pair of units 3 %
+* shorter, so the Q ratios come from the NMOS cells alone with Q at code 3 centred 3 % high. Both
+* are 160 um2 because their mismatch lands on Q whole.
 xqin qinx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units, 0.40 I_T
 xqincasc qin vcasp qinx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
@@ -45,13 +46,13 @@ xqdlswa qdlx q0b qdlsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps
 xqdlswb vtailq q1b qdlx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q1 low
 
 * damping tail gate
-xqdiode qdx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=19.4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 3 % shorter than xqin, to centre Q at code 3
+xqdiode qdx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=19.4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 3 % shorter than xqin
 xqdcasc vtailq vcasp qdx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
 * damping fold-sink gate, the same chain as vbn in fdac but from vtailq
-xqscopy qsx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units
+xqscopy qsx vtailq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=1 mult=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one tail unit, 0.20 of OTA3's tail
 xqsccasc vbnq vcasp qsx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 xqsdcasc vbnq vcasn qsdx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fold cascode geometry
-xqsdiode qsdx vbnq vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as the vbn diode in fdac
+xqsdiode qsdx vbnq vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=20 as=0.48 ad=0.48 ps=3.86 pd=3.86 $ as the vbn diode in fdac
 
 .ends qdac

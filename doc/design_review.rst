@@ -123,9 +123,9 @@ of the same file.
        from about 2.9 % to 0.5 %, which a row on the largest predicted step never sees.
      - Serious
      - The model bench prints its predicted coarse-boundary step, held by its own row to 1.5 to 4.5 %.
-     - ``channel:model_boundary_step_min`` and ``channel:model_boundary_step_max`` (2.26 to 3.17 % clean),
-       and the fault ``tests/faults/fdac_4s_leg_five_cells.patch``, which takes the smallest step to
-       0.53 % at typical and -0.13 % at fast_hot
+     - ``channel:model_boundary_step_min`` and ``channel:model_boundary_step_max`` (2.04 to 3.54 % clean in
+       ``signoff run signoff/channel.toml``), and the fault ``tests/faults/fdac_4s_leg_five_cells.patch``,
+       which takes the smallest step to between -0.36 % (fast_hot) and 1.28 % in the same run
    * - R15
      - A budget taken at typical with no mismatch would leave out its largest term, because the trim picks a
        code near 16 there and the ratio error at the chosen code reads near zero.
@@ -136,3 +136,84 @@ of the same file.
        moderate inversion bends f0 away from the tail current.
      - ``channel:dac_ratio_k00_mismatch`` and ``channel:dac_ratio_k31_mismatch``, and ``channel:model_budget``,
        whose mismatch term is read from those rows' limit
+   * - R16
+     - Once the bias legs run near 1 nA, every bias node charges from its leg's share of the kick and then at
+       its own current. cref in fdac holds about 7,000 um2 of gate and would put start-up at ss, 70 C,
+       1.62 V near 14 ms.
+     - Serious
+     - cref and qdac's cell gate qin (about 3,400 um2) each have a long PMOS on the kick node, which is now a
+       port of bias_tree. The 45-cell reference released the kick at 0.12 ms, before the ramp had ended, so
+       the kick capacitor grew to 1.8 pF (doc/notes/startup-kick-held-through-the-ramp.md). vtail needs none,
+       because its own diode pulls it up with the supply and the kicked coarse legs pull it down. The vcasn
+       diode shrank to 625 um2 with its current.
+     - ``channel:startup`` at every corner (1.03 to 1.40 ms), and ``make crossings`` at ss, 70 C, 1.62 V
+       (``ss_hot_low``) and the other nine crossings (doc/crossings.md)
+   * - R17
+     - A quarter copy of a W=2 L=8 tail by length is W=2 L=32, and no bin of nfet_01v8 or pfet_01v8 reaches
+       past L=20, so ngspice finds no model.
+     - Serious
+     - The tail is five W=4 L=20 units, and every copy of it in fdac and qdac is a whole number of the same
+       unit: two (0.40 of the tail) for qdac's input copy and vtailq diode, whose match sets Q, and one (0.20)
+       for the vtail diode and the sink copies, whose mismatch is common to the OTAs they bias. No device is
+       longer than L=20. The sink copies' NMOS diodes (W=1.64 L=20) were trimmed by simulation and set the
+       fold sinks at 0.75 to 0.78 of the tail over the five corners.
+     - The block decks ``bias`` (sink_ratio, sinkq_ratio), ``dac`` and ``qratio`` at every corner, and
+       ``channel:power`` with ``channel:power_every_corner``
+   * - R18
+     - Q at Q code 3 spread from 2.73 to 3.20 over 30 mismatch samples at typical, because each Gm follows a
+       16 um2 tail and OTA3's tail also passes qdac's two PMOS copies. No row saw it.
+     - Serious
+     - Tails of 400 um2, qdac's copies of 160 um2, and Q at code 3 centred 3 % higher by a shorter vtailq
+       diode. The mirror loads now give the largest share of what is left
+       (doc/notes/q-spread-across-mismatch.md).
+     - ``channel:q_high_mismatch`` and ``channel:q_low_mismatch`` at typical and slow_cold (20 samples each)
+   * - R19
+     - netgen merges parallel devices but not series ones, so a leg drawn as separate cells has more devices
+       and inner nets than a schematic whose copies share their inner nodes, and fails LVS.
+     - Serious
+     - To be done with the drawing of fdac, qdac and bias_tree: each cell drawn apart becomes its own
+       instance with its own inner nodes.
+     - Not covered yet: LVS in each block's own configuration, which comes with its layout
+   * - R20
+     - Once fdac is drawn, a fault patch that edits only cells/fdac.spice changes nothing that is simulated.
+     - Serious
+     - To be done with the drawing of fdac: each patch edits layout/fdac.py and cells/fdac.spice together and
+       rebuilds the layout.
+     - Not covered yet: the [[fault]] entries of ``signoff/channel.toml`` once fdac has its layout key. Today
+       fdac is simulated from its schematic, so both patches still move the simulated netlist.
+   * - R21
+     - The buffer deck reads its current source by instance name, which a flat extraction renames.
+     - Minor
+     - To be done with the drawing of sf_buf: the deck reads the block's own supply source.
+     - Not covered yet: the buffer deck's row in sf_buf's own configuration
+   * - R22
+     - The branch cut-off of a bulk-driven OTA with sinks at 0.75 of the tail sits near 163 mV on the well
+       at typical and 150 mV at slow_cold, not 210 mV.
+     - Minor
+     - The plan's linear range was corrected. Normal operation peaks near 76 mV on bp.
+     - ``channel:thd`` at every corner, and the overload record in doc/records.md (``make overload``)
+   * - R23
+     - The current budget's parts added up to more than its total.
+     - Minor
+     - The power bench prints each block's supply current beside the total, so the split is measured.
+     - ``channel:power``, ``channel:power_stretch`` and ``channel:power_every_corner`` (bench ``power``)
+   * - R24
+     - At 1 nA instead of 2.5 nA the vcasp leg would lift vcasp about 73 mV at 70 C and take it off every
+       tail's VSD.
+     - Minor
+     - The vcasp leg's PMOS diode and NMOS level shift were resized with the leg (11 cells, 1.22 nA), so
+       vcasp stays within 1 mV of its old value at every corner.
+     - Bench ``bias`` (vcasp_v, vcasn_v, vsd_tail_mv) at every corner and the crossings, and ``channel:q_high``
+   * - R25
+     - The stability deck's replica of OTA3 would take its sinks from vbn and so run four times the real
+       branch current.
+     - Minor
+     - The replica takes vbnq.
+     - ``channel:stability`` (bench ``stability``)
+   * - R26
+     - Coarse legs drawn from 16, 20, 25 and 31 equal fingers give 1.240 for the last ratio, which takes half
+       a point off the step at code 23 to 24.
+     - Minor
+     - To be done with the drawing of fdac: the finger counts and widths go into cells/fdac.spice, and the
+       model bench runs before they are fixed.
+     - Not covered yet: ``channel:model_boundary_step_min`` with the drawn legs

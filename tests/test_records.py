@@ -154,8 +154,17 @@ def test_terminal_classes_match_the_schematic_names():
     classes = records.core_classes(netlist)
     counts = {kind: list(classes.values()).count(kind) for kind in set(classes.values())}
     assert counts == {"input": 8, "sink": 8, "tail": 4, "cascode": 20, "mirror": 8}
-    assert counts == records.schematic_counts((ROOT / "cells" / "ota_bd.spice").read_text(),
-                                              (ROOT / "cells" / "bpf_core.spice").read_text())
+    # each tail instance carries m=5, so the drawn core has five tail devices an OTA
+    assert records.schematic_counts((ROOT / "cells" / "ota_bd.spice").read_text(),
+                                    (ROOT / "cells" / "bpf_core.spice").read_text()) == {**counts, "tail": 20}
+
+
+def test_schematic_counts_weigh_copies():
+    ota = ".subckt ota_bd a b\nxmt t g a a pfet w=4 l=20 m=3 mult=3\nxmp x y t a pfet w=1 l=1\n.ends ota_bd\n"
+    core = "xota1 a b ota_bd\nxota2 a b ota_bd\n"
+    assert records.schematic_counts(ota, core) == {"tail": 6, "input": 2}
+    with pytest.raises(ValueError, match="m=x"):
+        records.schematic_counts(ota.replace("m=3", "m=x"), core)
 
 
 def test_core_classes_refuse_the_schematic():

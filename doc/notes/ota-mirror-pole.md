@@ -18,3 +18,9 @@ None in the circuit yet. No row is missed: the excess phase raises Q by a few pe
 1.02 and q_high at 2.88 or more, and the stability bench reads 86.6 degrees or more at every corner
 (`signoff run signoff/channel.toml`). A smaller mirror would trade flicker noise for phase, and the noise
 row has 76 uVrms of margin, so that is the knob if Q at code 0 ever comes close to 1.2.
+
+## Later
+
+With the fold sinks at 0.76 of the tail, each branch carries about a quarter of the tail, so the mirror pole fell
+to about 30 f0 and Q at code 3 rose by about 3 % at every corner. The mirror kept its size, for the reasons in
+q-spread-across-mismatch.md.

@@ -1,0 +1,28 @@
+# DAC ratio rows at the crossings
+
+## Symptom
+
+`make crossings` runs every row of signoff/channel.toml at each crossing, the mismatch rows over their 20
+samples too. The two Gm-ratio rows (code 0 and code 31 against code 16, relative to the trim table, 3 sigma
+about the mean within 1.5 %) were missed at several crossings, worst at fs, 70 C, 1.98 V for code 31
+(mean +2.16 %, three sigma 0.75 %) and at ff, 0 C, 1.98 V for code 0 (mean +0.80 %, three sigma 1.01 %)
+(`signoff sim benches/crossings.toml dac --corner ...`, the ten crossings).
+
+## Cause
+
+Both rows compare a part's ratios with the table, which holds the typical corner's ratios. At a crossing the
+mean of the samples is the corner's own departure from that table, not mismatch: kb rises faster towards low
+currents at cold corners (code 0 reads high there), and the s legs grow with temperature (code 31 reads high when
+hot). The spread about that mean, 0.66 to 1.01 % at three sigma, is the mismatch that the rows are meant to hold,
+and it stays within the 1.5 % allocation at every crossing.
+
+A part's own departure from the table is the trim term of the error budget, which the model bench works out at
+each corner from the corner's ratios (`model_budget`), and the trimmed centre frequency itself is held at every
+crossing by `f0_trimmed` and `f0_trimmed_mismatch`. Growing the coarse legs would narrow the spread but cannot
+move the mean, so the code 31 row would still be missed hot.
+
+## Fix
+
+None in the circuit. The two rows are judged with samples at typical in CI, where their means are -0.15 and
++0.12 %, and now also hold the low side (min -1.5 %), which a lone max left open. The misses at the crossings
+are listed in doc/crossings.md and in the datasheet.
