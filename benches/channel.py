@@ -297,10 +297,10 @@ def bench_power(corner):
         ".endc",
     ])
     deck = channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body)
-    reference = f"Iref vdd iref dc {IREF}"
-    if deck.count(reference) != 1 or deck.count(" bpf_channel\n") != 1:
+    source_line = f"Iref vdd iref dc {IREF}"
+    if deck.count(source_line) != 1 or deck.count(" bpf_channel\n") != 1:
         raise BenchError("the power deck has no single reference source or channel instance to split")
-    deck = deck.replace(reference, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF}")
+    deck = deck.replace(source_line, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF}")
     deck = deck.replace(" bpf_channel\n", " bpf_channel_split\n").replace(
         f'.include "{CHANNEL_PATH}"', f'.include "{CHANNEL_PATH}"\n.include "bpf_channel_split.spice"')
     simulate(corner, "power", deck)

@@ -2,7 +2,7 @@
 
 bpf954 is one channel of the analog filter bank of a fully implantable cochlear-implant processor. It is a
 single-ended Gm-C band-pass biquad at 954 Hz with a Q of 1 to 3, built from four bulk-driven, subthreshold,
-PMOS-input folded-cascode OTAs on two MIM capacitors, and it runs on about 100 nA from 1.8 V. The signal
+PMOS-input folded-cascode OTAs on two MIM capacitors, and it runs on about 64 nA (115 nW) from 1.8 V. The signal
 drives the n-wells of the input pairs rather than their gates, which cuts each OTA's transconductance by the
 bulk factor (about 0.18 here), so nanoamp tails place the centre frequency low on picofarad capacitors and the
 linear range is several times that of a gate-driven pair. A 5-bit current DAC trims the centre frequency once,
@@ -15,13 +15,13 @@ Twelve such channels are meant to share one bias tree.
             +-------------+  vcasn, vcasp, vbuf
             |  bias_tree  |-----------------------------------------+
             +------+------+                                         |
-                   | vnref                                          |
+                   | vnref, kick                                    |
             +------v------+                                         |
    f[4:0] ->|    fdac     |-- vtail, vbn ---------+                 |
             +------+------+                       |                 |
-                   | vtail                        |                 |
+                   | vtail, kick                  |                 |
             +------v------+                       |                 |
-   q[1:0] ->|    qdac     |-- vtailq -----------+ |                 |
+   q[1:0] ->|    qdac     |-- vtailq, vbnq -----+ |                 |
             +-------------+                     | |                 |
                       +-------------------------v-v--+        +-----v-----+
  in --[100 kOhm]----->| bpf_core                     |-- bp ->|  sf_buf   |--> out (2 pF)
@@ -38,45 +38,49 @@ the netlist that it comes from. "Extracted" figures simulate bpf_core from its d
 with wiring capacitance) and the other blocks from their schematics with estimated wire loads, in one run of
 `signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C), of
 `signoff run signoff/core.toml` for the core's own balance and of `signoff run signoff/junction.toml` for the
-junction row. "Schematic" figures are from the channel configuration's run before the core was drawn, with
-150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed samples. The table is the same as
-the datasheet's.
+junction row. "Schematic" figures are from `signoff sim` of the same benches at typical with every block from its
+schematic and 150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed samples. The table is
+the same as the datasheet's, which also splits the power by block.
 
 | Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst (where) | Bench |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 915.84 to 992.16 Hz | 954.5 Hz | 956.8 Hz | 946.6 Hz (slow_cold_caplow), 967.1 Hz (fast_hot) | trim |
-| Same, across the mismatch run | 915.84 to 992.16 Hz | 940.9 to 965.8 Hz | 939.5 to 968.5 Hz | (typical only) | trim |
-| Untrimmed f0 at code 0 | at most 870 Hz | 632.6 Hz | 616.8 Hz | 733.3 Hz (slow_cold_caplow) | reach |
-| Untrimmed f0 at code 31 | at least 1050 Hz | 1395.1 Hz | 1360.5 Hz | 1157.4 Hz (fast_hot_lowvdd_caphigh) | reach |
-| Largest step between adjacent codes | at most 5 % | 3.09 % | 3.09 % | 3.47 % (slow_cold), 3.81 % across mismatch | dac |
-| Smallest step between adjacent codes | at least 0 % | 2.55 % | 2.55 % | 2.40 % (fast_hot), 2.37 % across mismatch | dac |
-| Q at Q code 0, trimmed | at most 1.2 | 1.019 | 1.024 | 1.028 (slow_cold_caplow) | q |
-| Q at Q code 3, trimmed | at least 2.8 | 2.957 | 2.981 | 2.900 (slow_cold) | q |
-| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 205.5 uVrms | 203.4 uVrms | 221.1 uVrms (fast_hot) | noise |
-| THD at 50 mVpp, Q code 0 | at most 1 % | 0.114 % | 0.118 % | 0.150 % (slow_cold) | thd |
-| Power, trimmed, Q code 2 | at most 350 nW | 181.7 nW | 185.9 nW | (typical only) | power |
-| Power, stretch goal | at most 150 nW | 181.7 nW, missed | 185.9 nW, missed | (typical only) | power |
-| Model f0 against the transistors, worst of eight codes | at most 3 % | | 0.32 % | 0.33 % (slow_cold_caplow, code 8) | model |
-| Selectivity, tones at f0/8 and 8 f0, code 16 | at least 12 dB | 23.8 dB | 23.6 dB | 20.0 dB (fast_hot_lowvdd_caphigh) | function |
-| Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 87.1 deg | 86.9 deg | 86.4 deg (slow_cold_caplow) | stability |
-| Settling after a supply ramp, Q code 3 | at most 10 ms | 7.23 ms | 7.37 ms | 8.49 ms (fast_hot_lowvdd_caphigh) | startup |
-| bp and lp after power-up | within 100 mV of vcm | | 0.4 mV, -0.8 mV | -1.3 mV (lp, fast_hot_lowvdd_caphigh) | startup |
-| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | 52.2 mV (fast_hot, sample 4) | startup |
-| Cbp and Clp of the core deck against the channel's | within 1 % | | -0.005 %, -0.003 % | -0.011 % (slow_cold_caplow) | nodes |
-| Gm ratio of code 0 to code 16 against the table, 3 sigma | at most 1.5 % | | -1.17 to 1.05 % | (typical only) | dac |
-| Gm ratio of code 31 to code 16 against the table, 3 sigma | at most 1.5 % | | -0.70 to 0.72 % | (typical only) | dac |
-| Model's step across each coarse boundary | 1.5 to 4.5 % | | 2.82 to 2.88 % | 2.26 % (fast_hot), 3.17 % (slow_cold) | model |
-| Model's worst trimmed error, budget | at most 4 % | | 2.88 % | 3.23 % (fast_hot) | model |
-| Cbp/Clp of the extracted core alone | 0.98 to 1.02 | | 1.012 | 1.010 to 1.014 | core (signoff/core.toml) |
-| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0042 % (sf, 1.98 V) | junction (signoff/junction.toml) |
+| Centre frequency after trim | 915.84 to 992.16 Hz | 944.8 Hz | 962.1 Hz | 952.5 Hz (fast_hot), 967.0 Hz (fast_hot_lowvdd_caphigh) | trim |
+| Same, across the mismatch run | 915.84 to 992.16 Hz | 939.8 to 967.6 Hz | 938.2 to 965.6 Hz | (typical only) | trim |
+| Untrimmed f0 at code 0 | at most 870 Hz | 677.9 Hz | 639.0 Hz | 765.8 Hz (slow_cold_caplow) | reach |
+| Untrimmed f0 at code 31 | at least 1050 Hz | 1483.8 Hz | 1399.2 Hz | 1186.0 Hz (fast_hot_lowvdd_caphigh) | reach |
+| Largest step between adjacent codes | at most 5 % | 3.39 % | 3.39 % | 3.88 % (slow_cold), 4.18 % across mismatch | dac |
+| Smallest step between adjacent codes | at least 0 % | 2.51 % | 2.51 % | 2.16 % (fast_hot), 2.48 % across mismatch | dac |
+| Q at Q code 0, trimmed | at most 1.2 | 1.074 | 1.079 | 1.082 (slow_cold_caplow) | q |
+| Q at Q code 3, trimmed | at least 2.8 | 3.201 | 3.224 | 3.104 (slow_cold) | q |
+| Q at Q code 0, 20 samples at typical and slow_cold | at most 1.2 | 1.033 to 1.116 | 1.041 to 1.129 | 1.130 (slow_cold, sample 4) | q |
+| Q at Q code 3, 20 samples at typical and slow_cold | at least 2.8 | 3.075 to 3.325 | 3.099 to 3.436 | 2.982 (slow_cold, sample 7) | q |
+| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 166.8 uVrms | 162.8 uVrms | 176.0 uVrms (fast_hot) | noise |
+| THD at 50 mVpp, Q code 0 | at most 1 % | 0.167 % | 0.178 % | 0.198 % (fast_hot) | thd |
+| Power, trimmed, Q code 2 | at most 350 nW | 108.1 nW | 114.9 nW | (typical only) | power |
+| Power, stretch goal | at most 150 nW | 108.1 nW, met | 114.9 nW, met | (typical only) | power |
+| Power at every corner, its own supply and trimmed code | at most 150 nW | 108.1 nW | 114.9 nW | 119.4 nW (fast_hot_lowvdd_caphigh) | power |
+| Model f0 against the transistors, worst of eight codes | at most 3 % | 0.79 % | 0.82 % | 0.95 % (slow_cold_caplow, code 7) | model |
+| Selectivity, tones at f0/8 and 8 f0, code 16 | at least 12 dB | 24.5 dB | 24.3 dB | 20.9 dB (fast_hot_lowvdd_caphigh) | function |
+| Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 83.7 deg | 83.6 deg | 82.8 deg (fast_hot) | stability |
+| Settling after a supply ramp, Q code 3 | at most 10 ms | 1.22 ms | 1.22 ms | 1.40 ms (fast_hot) | startup |
+| bp and lp after power-up | within 100 mV of vcm | 0.3 mV, -0.8 mV | 0.3 mV, -0.8 mV | -1.2 mV (lp, fast_hot_lowvdd_caphigh) | startup |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | -43.1 mV (fast_hot_lowvdd_caphigh, sample 11) | startup |
+| Cbp and Clp of the core deck against the channel's | within 1 % | -0.003 %, -0.003 % | -0.006 %, -0.003 % | -0.008 % (slow_cold_caplow) | nodes |
+| Gm ratio of code 0 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -1.10 to 0.80 % | -1.10 to 0.80 % | (typical only) | dac |
+| Gm ratio of code 31 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -0.56 to 0.80 % | -0.56 to 0.80 % | (typical only) | dac |
+| Model's step across each coarse boundary | 1.5 to 4.5 % | 3.11 to 3.17 % | 3.11 to 3.17 % | 2.04 % (fast_hot), 3.54 % (slow_cold) | model |
+| Model's worst trimmed error, budget | at most 4 % | 2.75 % | 3.05 % | 3.80 % (fast_hot_lowvdd_caphigh) | model |
+| Cbp/Clp of the extracted core alone | 0.98 to 1.02 | | 1.012 | 1.011 to 1.014 | core (signoff/core.toml) |
+| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0059 % (sf, 1.98 V) | junction (signoff/junction.toml) |
 
 The model (model/) predicts f0 at codes 0, 7, 8, 15, 16, 23, 24 and 31 from kb, Cbp, Clp and the DAC's tail
-currents, each taken from the ota, core and dac decks at the same corner, and reads 0.15 to 0.33 % below the
-channel at every one of them. Its noise estimate at typical, 190.5 uVrms (174.9 uVrms thermal with a 1/f corner
-of 181.9 Hz), stands beside the 203.4 uVrms of .noise in the noise bench.
+currents, each taken from the ota, core and dac decks at the same corner, and reads 0.50 to 0.95 % below the
+channel at every one of them. Its noise estimate at typical, 187.0 uVrms (175.3 uVrms thermal with a 1/f corner
+of 135.1 Hz), stands beside the 162.8 uVrms of .noise in the noise bench.
 
-At the typical corner the extracted core has Cbp = 4.376 pF and Clp = 4.325 pF, against 4.233 pF on both in the
-schematic, so the untrimmed f0 at code 16 falls from 954.5 Hz to 930.8 Hz and the trim picks code 17
+At the typical corner the extracted core has Cbp = 4.378 pF and Clp = 4.325 pF, against 4.120 pF and 4.083 pF in
+the schematic, so the untrimmed f0 at code 16 falls from 1020.4 Hz to 962.1 Hz. The coarse reference of fdac is
+sized so that the extracted channel reads near 954 Hz at code 16, and the trim keeps code 16 there
 (doc/notes/extracted-core-capacitance.md). A negative junction loss means that the source-to-well junction is
 reverse biased, so the well feeds the pair a little leakage instead of taking current from it. The junction
 bench moves in, bp and lp by the largest well swing of normal operation, the peak of bp or lp at code 31 and Q
@@ -86,21 +90,27 @@ lp leaves a 5 mV band around its final value. Open items stand in `signoff/pendi
 The crossings of the supply, temperature and process ranges (sf and fs at both temperature and supply ends, ss
 hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
 doc/crossings.md. Its configuration adds only corners to signoff/channel.toml, so `signoff sim` judges every row
-there, the mismatch rows included. No row is missed there. The settle time is longest at ss, 70 C and 1.62 V, 9.40 ms against
-10 ms, and Q at Q code 3 is lowest at sf, 0 C and 1.98 V, 2.897. Across 20 samples at each crossing the trimmed f0
-stays within 940.7 to 972.1 Hz, lp within 53.2 mV of vcm after power-up, and the largest DAC step is 4.28 %.
+there, the mismatch rows included. Every row of the specification is met there, and so are the Q mismatch rows
+and the every-corner power row (at most 142.6 nW, at sf, 70 C and 1.98 V). The settle time is longest at sf, 70 C
+and 1.98 V, 1.41 ms, and Q at Q code 3 is lowest at fs, 0 C and 1.98 V, 3.159 (3.031 over 20 samples). Across 20
+samples at each crossing the trimmed f0 stays within 942.3 to 977.7 Hz and the largest DAC step is 4.75 %. The
+project's two Gm-ratio rows are missed at seven and five of the ten crossings, nine in all, because they compare
+each part with the typical trim table, and at a crossing the samples' mean is that corner's own departure from it
+(doc/notes/dac-ratio-rows-at-the-crossings.md). They are listed there and not mended.
 
 ## Layout
 
-The biquad core is drawn by `layout/bpf_core.py` (klayout.db, `make layout`) and is 183.3 by 94.4 um
-(17,295 um2). The four OTA slices sit in one row, OTA1, OTA2, OTA4 and OTA3 from left to right, so the two OTAs
-that set f0 are neighbours and are drawn alike. In each slice the tail, its cascode and the cascoded mirror share
-the vdd n-well at the top, the two input devices sit below it in their own n-wells (in, vcm, bp or lp) inside a
-p-tap ring at vss, and the fold sinks and NMOS cascodes run along the p-tap row at the bottom. Below the row, the
-eight MIM units form two rows of four, C1 C2 C1 C2 over C2 C1 C2 C1, with the bp bus above and the lp bus below.
+The biquad core is drawn by `layout/bpf_core.py` (klayout.db, `make layout`) and is 183.3 by 122.3 um
+(22,413 um2). The four OTA slices sit in one row, OTA1, OTA2, OTA4 and OTA3 from left to right, so the two OTAs
+that set f0 are neighbours and are drawn alike. In each slice the tail is a column of five W=4 L=20 units at the
+top of the vdd n-well, with n-taps on both sides. Below it the tail cascode and the cascoded mirror share the same
+well, the two input devices sit below that in their own n-wells (in, vcm, bp or lp) inside a p-tap ring at vss,
+and the fold sinks and NMOS cascodes run along the p-tap row at the bottom. OTA3's sinks take their gate from the
+vbnq track, the others from vbn. Below the row, the eight MIM units form two rows of four, C1 C2 C1 C2 over
+C2 C1 C2 C1, with the bp bus above and the lp bus below.
 
 `signoff run signoff/core.toml` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS
-match of 56 devices and 11 ports, and Cbp/Clp of 1.010 to 1.014 on the extracted core against a limit of 1 +-2 %
+match of 56 devices and 12 ports, and Cbp/Clp of 1.011 to 1.014 on the extracted core against a limit of 1 +-2 %
 at typical, slow_cold and fast_hot. Its last line reads SIGNOFF PASS. The planted layout fault (one C2 unit's
 top-plate strap left off) fails LVS.
 
@@ -110,7 +120,7 @@ top-plate strap left off) fails LVS.
 |---|---|---|---|
 | in | input | 0.75 V DC | signal, into the well of OTA1's input device |
 | vcm | input | 0.75 V | common mode for all four OTAs |
-| out | output | about 1.2 V DC | band-pass output of the source follower, for a 2 pF load |
+| out | output | about 1.1 V DC | band-pass output of the source follower, for a 2 pF load |
 | iref | input | 5 nA into the pin | reference current, sourced from vdd |
 | f4 f3 | input | CMOS | coarse frequency code c = 2 f4 + f3 |
 | f2 f1 f0 | input | CMOS | fine frequency code n = 4 f2 + 2 f1 + f0; the code is k = 8c + n |

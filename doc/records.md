@@ -10,14 +10,16 @@ their own make targets and keep the results here.
 Every record simulates the extracted core. benches/records.toml includes signoff/channel.toml whole and adds only
 the benches of benches/records.py, which build their decks as the channel benches of benches/channel.py do:
 100 kOhm sources on in and vcm, 2 pF on out, and the bias tree, the DACs and the buffer from their schematics with
-the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the log of that run in
-build/records/, so the sections may come from different runs.
+the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the run folder that
+its `signoff sim` leaves in build/records/, so the sections may come from different runs. Row values and verdicts
+are signoff's, from the spec/values.csv and spec/table.md of that folder. The sweeps and per-sample figures are
+the benches' own files in the folder of each corner and sample.
 
 ## Trim over 200 mismatch samples
 
-*Written by `python3 benches/records_report.py mc200 build/records/mc200.log --output doc/records.md --csv build/records/mc200.csv` from build/records/mc200.log, the log of `make mc200`.*
+*Written by `python3 benches/records_report.py mc200 build/records/mc200.log --output doc/records.md --csv build/records/mc200.csv` from build/records/mc200.log, the log of `make mc200`, and the run folder that its command names.*
 
-Each mismatch sample of the kit at the typical corner is trimmed as model/trim.py does it. One AC reading of f0 at code 16 and Q code 2 picks the code from the table, and f0 is then measured at that code and Q code 2. This is the channel's own trim bench, run with 200 samples in place of the 20 of CI. signoff draws the samples with fixed seeds, so a sample keeps its number from run to run.
+Each mismatch sample of the kit at the typical corner is trimmed as model/trim.py does it. One AC reading of f0 at code 16 and Q code 2 picks the code from the table, and f0 is then measured at that code and Q code 2. This is the channel's own trim bench, run with 200 samples in place of the 20 of CI. signoff draws the samples with fixed seeds, so a sample keeps its number from run to run. The trimmed f0 of every sample is signoff's value of the row f0_trimmed_mismatch, and its f16 and code come from the bench's command.log in the folder of that sample.
 
 | Run |  |
 |---|---|
@@ -25,7 +27,8 @@ Each mismatch sample of the kit at the typical corner is trimmed as model/trim.p
 | Configuration | benches/records.toml |
 | Corner | typical (tt, 1.80 V, 37 C) |
 | Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
-| Wall time | 6.4 min |
+| Run folder | build/records/mc200 |
+| Wall time | 7.6 min |
 | Command | `signoff sim benches/records.toml trim --corner typical --samples 200 -j 2 --out build/records/mc200` |
 
 ### Results
@@ -33,51 +36,51 @@ Each mismatch sample of the kit at the typical corner is trimmed as model/trim.p
 | Figure | Value |
 |---|---|
 | Samples | 200 |
-| Nominal run (no mismatch) | f16 930.75 Hz, code 17, f0 956.76 Hz |
-| Mean of the trimmed f0 | 954.23 Hz |
-| Sigma (sample standard deviation) | 7.86 Hz |
-| Lowest | 938.56 Hz, sample 114 |
-| Highest | 971.00 Hz, sample 55 |
-| Outside 915.84 to 992.16 Hz | 0 of 200 |
-| f16 before trim | 936.3 Hz mean, 41.1 Hz sigma, 823.8 to 1063.1 Hz |
-| signoff's row f0_trimmed_mismatch | met on the schematic, 970.997 Hz (at least 915.84, at most 992.16) at typical sample 55; 200 values from 938.56 to 971 |
+| Nominal run (no mismatch) | f16 962.05 Hz, code 16, f0 962.05 Hz |
+| Mean of the trimmed f0 | 953.26 Hz |
+| Sigma (sample standard deviation) | 8.25 Hz |
+| Lowest | 936.45 Hz, sample 46 |
+| Highest | 967.66 Hz, sample 112 |
+| f16 before trim | 963.4 Hz mean, 31.6 Hz sigma, 876.7 to 1048.1 Hz |
+| signoff's row f0_trimmed | met on the schematic (at least 915.84, at most 992.16) |
+| signoff's row f0_trimmed_mismatch | met on the schematic (at least 915.84, at most 992.16) |
 
 Codes chosen by the trim:
 
-| Code | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Samples | 2 | 5 | 11 | 25 | 45 | 44 | 41 | 20 | 5 | 1 | 1 |
+| Code | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|
+| Samples | 1 | 8 | 21 | 59 | 65 | 32 | 11 | 3 |
 
 Trimmed f0 of every sample in Hz, ten samples a row:
 
 | Samples | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 | +8 | +9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 to 10 | 958.67 | 948.56 | 939.53 | 955.99 | 950.68 | 955.58 | 968.49 | 960.66 | 962.96 | 950.82 |
-| 11 to 20 | 950.21 | 950.43 | 963.00 | 958.48 | 958.78 | 951.20 | 959.51 | 964.93 | 966.71 | 941.12 |
-| 21 to 30 | 947.80 | 963.04 | 955.03 | 961.78 | 951.60 | 961.13 | 949.61 | 956.68 | 952.47 | 943.60 |
-| 31 to 40 | 957.25 | 964.17 | 962.51 | 957.73 | 961.01 | 958.96 | 959.93 | 960.21 | 961.38 | 959.36 |
-| 41 to 50 | 947.38 | 946.29 | 949.27 | 943.24 | 940.76 | 943.86 | 946.97 | 943.51 | 960.40 | 959.67 |
-| 51 to 60 | 957.16 | 943.57 | 944.43 | 964.03 | 971.00 | 944.20 | 947.11 | 953.41 | 961.77 | 951.60 |
-| 61 to 70 | 961.81 | 950.12 | 951.61 | 942.61 | 941.18 | 960.97 | 966.87 | 957.25 | 959.98 | 946.63 |
-| 71 to 80 | 960.23 | 943.67 | 954.10 | 964.19 | 958.32 | 959.13 | 964.38 | 942.95 | 960.01 | 960.60 |
-| 81 to 90 | 963.96 | 958.30 | 955.62 | 941.94 | 947.71 | 958.16 | 943.39 | 957.73 | 960.53 | 952.37 |
-| 91 to 100 | 958.54 | 958.45 | 953.04 | 960.23 | 945.16 | 956.49 | 944.09 | 948.10 | 960.13 | 963.64 |
-| 101 to 110 | 962.87 | 961.28 | 964.04 | 950.00 | 966.15 | 966.86 | 960.60 | 958.56 | 946.28 | 955.36 |
-| 111 to 120 | 954.83 | 945.94 | 964.54 | 938.56 | 951.09 | 959.87 | 950.75 | 942.81 | 957.98 | 964.64 |
-| 121 to 130 | 964.40 | 951.57 | 947.79 | 939.46 | 956.47 | 959.22 | 947.11 | 953.60 | 960.79 | 960.35 |
-| 131 to 140 | 954.63 | 949.75 | 966.54 | 942.47 | 943.22 | 957.00 | 958.85 | 948.53 | 953.97 | 956.31 |
-| 141 to 150 | 945.94 | 959.31 | 948.27 | 943.46 | 963.67 | 965.64 | 959.26 | 941.79 | 960.15 | 950.02 |
-| 151 to 160 | 963.55 | 942.28 | 942.90 | 940.38 | 962.83 | 954.79 | 947.32 | 964.36 | 959.37 | 949.52 |
-| 161 to 170 | 954.81 | 967.27 | 956.35 | 965.55 | 939.04 | 951.26 | 951.83 | 961.25 | 946.38 | 950.68 |
-| 171 to 180 | 963.93 | 946.86 | 953.97 | 945.50 | 958.09 | 938.91 | 954.79 | 967.14 | 950.69 | 946.21 |
-| 181 to 190 | 952.02 | 960.20 | 943.57 | 955.95 | 944.08 | 945.97 | 953.37 | 949.79 | 950.98 | 954.38 |
-| 191 to 200 | 953.11 | 960.90 | 964.61 | 941.95 | 943.13 | 957.83 | 960.05 | 943.29 | 942.36 | 962.13 |
+| 1 to 10 | 950.94 | 957.74 | 960.07 | 946.39 | 962.35 | 964.49 | 949.15 | 955.24 | 962.29 | 961.64 |
+| 11 to 20 | 965.54 | 938.84 | 942.90 | 957.88 | 948.88 | 964.59 | 962.29 | 965.63 | 938.23 | 958.46 |
+| 21 to 30 | 954.08 | 950.51 | 963.81 | 951.65 | 949.66 | 940.04 | 949.03 | 952.69 | 949.34 | 948.88 |
+| 31 to 40 | 950.72 | 945.50 | 956.48 | 937.73 | 952.12 | 950.77 | 951.86 | 960.50 | 938.97 | 949.65 |
+| 41 to 50 | 958.26 | 954.26 | 964.34 | 961.92 | 942.98 | 936.45 | 955.10 | 942.12 | 961.67 | 966.91 |
+| 51 to 60 | 948.68 | 960.69 | 944.82 | 949.66 | 943.99 | 948.61 | 960.48 | 947.21 | 938.78 | 948.91 |
+| 61 to 70 | 946.58 | 967.01 | 942.40 | 942.83 | 961.69 | 950.13 | 953.36 | 942.31 | 952.12 | 955.91 |
+| 71 to 80 | 946.82 | 967.19 | 957.96 | 955.59 | 945.29 | 967.32 | 952.31 | 952.18 | 949.88 | 946.20 |
+| 81 to 90 | 943.30 | 952.75 | 948.15 | 945.18 | 942.95 | 951.56 | 950.22 | 967.63 | 951.06 | 948.47 |
+| 91 to 100 | 950.12 | 952.47 | 945.88 | 960.44 | 948.99 | 957.56 | 946.30 | 947.32 | 964.81 | 954.67 |
+| 101 to 110 | 964.73 | 948.22 | 955.16 | 960.60 | 940.46 | 960.04 | 964.15 | 966.28 | 946.77 | 945.07 |
+| 111 to 120 | 944.63 | 967.66 | 959.16 | 958.63 | 959.29 | 941.15 | 946.53 | 965.54 | 959.67 | 948.73 |
+| 121 to 130 | 966.27 | 941.80 | 967.10 | 960.09 | 965.34 | 960.45 | 945.95 | 942.29 | 942.51 | 965.49 |
+| 131 to 140 | 966.02 | 955.51 | 956.70 | 949.81 | 956.60 | 946.35 | 952.57 | 962.29 | 949.00 | 944.21 |
+| 141 to 150 | 966.19 | 966.51 | 960.93 | 966.44 | 959.95 | 960.50 | 952.00 | 964.54 | 964.81 | 965.49 |
+| 151 to 160 | 946.72 | 943.98 | 950.52 | 960.54 | 951.29 | 951.14 | 963.73 | 940.46 | 954.21 | 943.26 |
+| 161 to 170 | 951.98 | 962.40 | 960.28 | 941.19 | 958.04 | 947.82 | 955.40 | 951.72 | 955.95 | 958.44 |
+| 171 to 180 | 947.69 | 951.74 | 944.89 | 947.23 | 951.60 | 942.77 | 948.90 | 958.02 | 939.82 | 939.79 |
+| 181 to 190 | 958.55 | 952.33 | 942.06 | 946.03 | 949.85 | 945.38 | 964.07 | 949.60 | 947.70 | 961.21 |
+| 191 to 200 | 960.34 | 951.17 | 952.62 | 948.39 | 963.20 | 966.49 | 937.34 | 966.26 | 948.13 | 955.15 |
 
 The same figures are written to build/records/mc200.csv.
 
 ## THD against input amplitude
 
-*Written by `python3 benches/records_report.py thd-sweep build/records/thd_sweep.log --output doc/records.md --csv build/records/thd_sweep.csv` from build/records/thd_sweep.log, the log of `make thd-sweep`.*
+*Written by `python3 benches/records_report.py thd-sweep build/records/thd_sweep.log --output doc/records.md --csv build/records/thd_sweep.csv` from build/records/thd_sweep.log, the log of `make thd-sweep`, and the run folder that its command names.*
 
 The channel is trimmed and set to Q code 0, and f0 of that Q code is measured at each corner. A sine at that f0 drives the source through the 100 kOhm resistor, one amplitude after the other in one ngspice deck. Each amplitude runs 20 periods at 400 steps a period, and THD at out is taken from harmonics 2 to 9 over the last 12 whole periods, as the thd bench of CI takes it at 50 mVpp. The amplitude at 1 % THD is interpolated between the two sweep points around it, on log amplitude and log THD.
 
@@ -87,23 +90,24 @@ The channel is trimmed and set to Q code 0, and f0 of that Q code is measured at
 | Configuration | benches/records.toml |
 | Corners | typical (tt, 1.80 V, 37 C), slow_cold (ss, 1.62 V, 0 C, high R and high C), fast_hot (ff, 1.98 V, 70 C, low R and low C) |
 | Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
-| Wall time | 4.3 min |
+| Run folder | build/records/thd_sweep |
+| Wall time | 5.8 min |
 | Command | `signoff sim benches/records.toml thd_sweep --corner typical,slow_cold,fast_hot -j 2 --out build/records/thd_sweep` |
 
 ### Results
 
 |  | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trimmed code | 17 | 19 | 15 |
-| f0 at Q code 0 (Hz) | 958.5 | 949.4 | 968.9 |
-| THD at 10 mVpp (%) | 0.0238 | 0.0304 | 0.0196 |
-| THD at 20 mVpp (%) | 0.0477 | 0.0607 | 0.0392 |
-| THD at 35 mVpp (%) | 0.0832 | 0.1058 | 0.0685 |
-| THD at 50 mVpp (%) | 0.1181 | 0.1502 | 0.0973 |
-| THD at 70 mVpp (%) | 0.1634 | 0.2077 | 0.1348 |
-| THD at 100 mVpp (%) | 0.2276 | 0.2933 | 0.1883 |
-| THD at 140 mVpp (%) | 0.3027 | 0.3940 | 0.2518 |
-| THD at 200 mVpp (%) | 0.3825 | 0.4981 | 0.3216 |
+| Trimmed code | 16 | 18 | 13 |
+| f0 at Q code 0 (Hz) | 958.1 | 957.5 | 948.4 |
+| THD at 10 mVpp (%) | 0.0352 | 0.0289 | 0.0391 |
+| THD at 20 mVpp (%) | 0.0705 | 0.0580 | 0.0783 |
+| THD at 35 mVpp (%) | 0.1240 | 0.1021 | 0.1375 |
+| THD at 50 mVpp (%) | 0.1783 | 0.1470 | 0.1977 |
+| THD at 70 mVpp (%) | 0.2531 | 0.2089 | 0.2801 |
+| THD at 100 mVpp (%) | 0.3716 | 0.3042 | 0.4101 |
+| THD at 140 mVpp (%) | 0.5461 | 0.4476 | 0.5997 |
+| THD at 200 mVpp (%) | 0.8570 | 0.7120 | 0.9353 |
 | Amplitude at 1 % THD | not reached up to 200 mVpp | not reached up to 200 mVpp | not reached up to 200 mVpp |
 
 THD stays below 1 % over the whole sweep at typical, slow_cold and fast_hot, so the 1 % point lies above 200 mVpp there and is not given.
@@ -112,7 +116,7 @@ The sweep is written to build/records/thd_sweep.csv.
 
 ## Input-referred noise density
 
-*Written by `python3 benches/records_report.py noise-density build/records/noise_density.log --output doc/records.md --csv build/records/noise_density.csv` from build/records/noise_density.log, the log of `make noise-density`.*
+*Written by `python3 benches/records_report.py noise-density build/records/noise_density.log --output doc/records.md --csv build/records/noise_density.csv` from build/records/noise_density.log, the log of `make noise-density`, and the run folder that its command names.*
 
 ngspice's noise analysis gives the density at out, trimmed and at Q code 2, and we refer it to the source in two ways. Divided by the gain at each frequency it is the density of a source that would give the same output. Divided by the gain at f0 it is the output density scaled to the centre of the band, which is how the noise row of CI integrates it. The share of a device class is its part of the output noise power, summed from ngspice's contribution of every noisy device.
 
@@ -124,57 +128,58 @@ The extraction renames the core's transistors, so they are classed by their term
 | Configuration | benches/records.toml |
 | Corner | typical (tt, 1.80 V, 37 C) |
 | Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
-| Wall time | 16 s |
+| Run folder | build/records/noise_density |
+| Wall time | 15 s |
 | Command | `signoff sim benches/records.toml noise_density --corner typical -j 2 --out build/records/noise_density` |
 
 ### Results
 
 | Figure | Value |
 |---|---|
-| Trimmed code | 17 |
-| f0 at Q code 2 | 956.8 Hz |
-| Gain at f0, source to out | 1.968 |
-| Input-referred density at f0 | 8879 nV/rtHz |
-| Over 600 to 1520 Hz with the gain at f0, as the noise row takes it | 203.4 uVrms |
+| Trimmed code | 16 |
+| f0 at Q code 2 | 962.1 Hz |
+| Gain at f0, source to out | 2.075 |
+| Input-referred density at f0 | 7205 nV/rtHz |
+| Over 600 to 1520 Hz with the gain at f0, as the noise row takes it | 162.8 uVrms |
 
 Input-referred density in nV/rtHz at points of the sweep (50 points a decade):
 
 | Frequency (Hz) | Gain | Over the gain there | Over the gain at f0 |
 |---|---|---|---|
-| 100 | 0.1049 | 67266 | 3585 |
-| 200 | 0.2154 | 29495 | 3228 |
-| 302 | 0.3430 | 19107 | 3330 |
-| 501 | 0.6735 | 12447 | 4259 |
-| 692 | 1.1946 | 10209 | 6196 |
-| 1000 | 1.9385 | 8749 | 8616 |
-| 1514 | 0.9160 | 7937 | 3694 |
-| 1995 | 0.5801 | 7703 | 2270 |
-| 3020 | 0.3303 | 7710 | 1294 |
-| 5012 | 0.1752 | 8377 | 746 |
-| 10000 | 0.0674 | 11064 | 379 |
+| 100 | 0.1048 | 57044 | 2881 |
+| 200 | 0.2151 | 25303 | 2623 |
+| 302 | 0.3424 | 16331 | 2695 |
+| 501 | 0.6725 | 10417 | 3377 |
+| 692 | 1.2022 | 8394 | 4864 |
+| 1000 | 2.0473 | 7109 | 7016 |
+| 1514 | 0.9194 | 6522 | 2890 |
+| 1995 | 0.5662 | 6468 | 1765 |
+| 3020 | 0.3057 | 6719 | 990 |
+| 5012 | 0.1453 | 7402 | 518 |
+| 10000 | 0.0451 | 9275 | 201 |
 
 Share of the output noise power by device class, in %:
 
-| Class | 100 Hz | f0 (957 Hz) | 10 kHz |
+| Class | 100 Hz | f0 (962 Hz) | 10 kHz |
 |---|---|---|---|
-| input pairs | 14.77 | 14.95 | 6.22 |
-| fold sinks | 75.18 | 75.18 | 28.96 |
-| mirrors | 6.77 | 9.49 | 4.30 |
-| tails | 0.00 | 0.00 | 0.03 |
-| cascodes | 0.01 | 0.00 | 0.00 |
-| DACs and bias tree | 2.24 | 0.31 | 45.91 |
-| buffer | 1.02 | 0.06 | 14.59 |
-| 100 kOhm sources | 0.00 | 0.00 | 0.00 |
+| input pairs | 20.51 | 22.35 | 8.51 |
+| fold sinks | 67.66 | 70.81 | 25.94 |
+| mirrors | 3.80 | 5.60 | 2.34 |
+| tails | 0.00 | 0.00 | 0.14 |
+| cascodes | 0.01 | 0.01 | 0.01 |
+| DACs and bias tree | 6.91 | 1.11 | 30.14 |
+| buffer | 1.10 | 0.12 | 32.92 |
+| 100 kOhm sources | 0.00 | 0.01 | 0.00 |
 
 The DACs and bias tree are fdac, qdac and bias_tree, and the 100 kOhm sources are the bench's resistors on in and vcm.
 
-At f0 the fold sinks give the largest share, 75 % of the output noise power.
+At f0 the fold sinks give the largest share, 71 % of the output noise power.
 
 The whole sweep is written to build/records/noise_density.csv.
 
 ## Overload and recovery
 
-*Written by `python3 benches/records_report.py overload build/records/overload.log --output doc/records.md` from build/records/overload.log, the log of `make overload`.*
+*Written by `python3 benches/records_report.py overload build/records/overload.log --output doc/records.md` from build/records/overload.log, the log of `make overload`, and the run folder that its command names.*
 
 The channel is trimmed and set to Q code 3, and the vertical PNPs of the input pairs are attached as in the startup bench. The source gives a tone at f0 of that Q code, 150 mVpp from time 0 to the first zero crossing at or after 20 ms, then 10 mVpp for 30 more periods. The transient step is held at 1/200 of a period. bp and lp are taken against v(vcm) over the overload.
 
@@ -186,22 +191,23 @@ We call the channel recovered at the end of the first window of 2 whole periods,
 | Configuration | benches/records.toml |
 | Corners | typical (tt, 1.80 V, 37 C), fast_hot (ff, 1.98 V, 70 C, low R and low C) |
 | Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
-| Wall time | 82 s |
+| Run folder | build/records/overload |
+| Wall time | 2.1 min |
 | Command | `signoff sim benches/records.toml overload --corner typical,fast_hot -j 2 --out build/records/overload` |
 
 ### Results
 
 |  | typical | fast_hot |
 |---|---|---|
-| Trimmed code | 17 | 15 |
-| f0 at Q code 3 (Hz) | 956.3 | 966.6 |
-| Drop to the small tone (ms) | 20.91 | 20.69 |
-| bp from vcm, lowest and highest (mV) | -215 to +220 | -216 to +222 |
-| lp from vcm, lowest and highest (mV) | -198 to +201 | -201 to +203 |
-| Tone at out, last 4 periods of the overload (mVpp) | 409 | 413 |
-| Tone at out, clean small-signal run (mVpp) | 29.2 | 29.6 |
-| Gain in the overload below the small-signal gain (%) | 6.7 | 6.9 |
-| Recovery after the drop | 5.23 ms | 5.56 ms |
-| Ring-down of the fifth-level burst | 6.67 ms | 6.59 ms |
+| Trimmed code | 16 | 13 |
+| f0 at Q code 3 (Hz) | 962.5 | 952.8 |
+| Drop to the small tone (ms) | 20.78 | 20.99 |
+| bp from vcm, lowest and highest (mV) | -237 to +248 | -235 to +251 |
+| lp from vcm, lowest and highest (mV) | -214 to +210 | -217 to +208 |
+| Tone at out, last 4 periods of the overload (mVpp) | 419 | 419 |
+| Tone at out, clean small-signal run (mVpp) | 31.3 | 32.0 |
+| Gain in the overload below the small-signal gain (%) | 11.0 | 12.7 |
+| Recovery after the drop | 5.97 ms | 6.56 ms |
+| Ring-down of the fifth-level burst | 7.01 ms | 7.22 ms |
 
 At every corner the overloaded channel is back no later than the fifth-level burst, so the overload adds nothing to the filter's own ring-down.

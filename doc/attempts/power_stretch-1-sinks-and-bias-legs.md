@@ -16,5 +16,5 @@ fast_hot_lowvdd_caphigh on the whole channel after all of them, where it first m
 
 After: 114.9 nW (63.9 nA) at typical, met. By block at code 16: bpf_core 41.6 nA, qdac 5.4, iref 5.0,
 fdac 4.5, sf_buf 4.0, bias_tree 3.3. The every-corner row reads 90.4 to 119.4 nW, highest at
-fast_hot_lowvdd_caphigh (`signoff run signoff/channel.toml`, bench power), and 145.3 nW at sf, 70 C, 1.98 V
-(`signoff sim benches/crossings.toml power --corner sf_hot_high`).
+fast_hot_lowvdd_caphigh (`signoff run signoff/channel.toml`, bench power), and at most 142.6 nW at the ten
+crossings, at sf, 70 C, 1.98 V (`make crossings`).

@@ -4,16 +4,16 @@
 
 `make crossings` runs every row of signoff/channel.toml at each crossing, the mismatch rows over their 20
 samples too. The two Gm-ratio rows (code 0 and code 31 against code 16, relative to the trim table, 3 sigma
-about the mean within 1.5 %) were missed at several crossings, worst at fs, 70 C, 1.98 V for code 31
-(mean +2.16 %, three sigma 0.75 %) and at ff, 0 C, 1.98 V for code 0 (mean +0.80 %, three sigma 1.01 %)
-(`signoff sim benches/crossings.toml dac --corner ...`, the ten crossings).
+about the mean within 1.5 % on either side) are missed at nine of the ten crossings, worst at fs, 70 C, 1.98 V for
+code 31 (mean +2.09 %, three sigma 0.70 %) and at ff, 0 C, 1.98 V for code 0 (mean +0.79 %, three sigma 1.02 %)
+(`make crossings`, doc/crossings.md).
 
 ## Cause
 
 Both rows compare a part's ratios with the table, which holds the typical corner's ratios. At a crossing the
 mean of the samples is the corner's own departure from that table, not mismatch: kb rises faster towards low
 currents at cold corners (code 0 reads high there), and the s legs grow with temperature (code 31 reads high when
-hot). The spread about that mean, 0.66 to 1.01 % at three sigma, is the mismatch that the rows are meant to hold,
+hot). The spread about that mean, 0.64 to 1.02 % at three sigma, is the mismatch that the rows are meant to hold,
 and it stays within the 1.5 % allocation at every crossing.
 
 A part's own departure from the table is the trim term of the error budget, which the model bench works out at
@@ -24,5 +24,6 @@ move the mean, so the code 31 row would still be missed hot.
 ## Fix
 
 None in the circuit. The two rows are judged with samples at typical in CI, where their means are -0.15 and
-+0.12 %, and now also hold the low side (min -1.5 %), which a lone max left open. The misses at the crossings
-are listed in doc/crossings.md and in the datasheet.
++0.12 %, and now also hold the low side (min -1.5 %), which a lone max left open. That tighter side adds the misses
+of code 0 at the hot fs and ss crossings. The misses at the crossings are listed in doc/crossings.md and in the
+datasheet.
