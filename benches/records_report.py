@@ -406,9 +406,10 @@ def section_noise_density(record, run, csv_path, config):
              "the band, which is how the noise row of CI integrates it. The share of a device class is its part "
              "of the output noise power, summed from ngspice's contribution of every noisy device.", "",
              "The extraction renames the core's transistors, so they are classed by their terminals, and the "
-             "count of each class must equal the schematic's. Input pairs have their bulk on a signal well, fold "
-             "sinks their gate on vbn, tails on vtail or vtailq and cascodes on vcasp or vcasn, and mirrors are "
-             "gated from inside the core. The cascodes include the tail cascode of each OTA.", ""]
+             "count of each class must equal the schematic's, each instance counted m times. Input pairs have their "
+             "bulk on a signal well, fold sinks their gate on vbn or vbnq, tails on vtail or vtailq and cascodes on "
+             "vcasp or vcasn, and mirrors are gated from inside the core. The cascodes include the tail cascode of "
+             "each OTA.", ""]
     lines += run_table(record, run, config) + [""]
     found = corner_figures(record, run)
     if "typical" in found:

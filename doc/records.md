@@ -120,7 +120,7 @@ The sweep is written to build/records/thd_sweep.csv.
 
 ngspice's noise analysis gives the density at out, trimmed and at Q code 2, and we refer it to the source in two ways. Divided by the gain at each frequency it is the density of a source that would give the same output. Divided by the gain at f0 it is the output density scaled to the centre of the band, which is how the noise row of CI integrates it. The share of a device class is its part of the output noise power, summed from ngspice's contribution of every noisy device.
 
-The extraction renames the core's transistors, so they are classed by their terminals, and the count of each class must equal the schematic's. Input pairs have their bulk on a signal well, fold sinks their gate on vbn, tails on vtail or vtailq and cascodes on vcasp or vcasn, and mirrors are gated from inside the core. The cascodes include the tail cascode of each OTA.
+The extraction renames the core's transistors, so they are classed by their terminals, and the count of each class must equal the schematic's, each instance counted m times. Input pairs have their bulk on a signal well, fold sinks their gate on vbn or vbnq, tails on vtail or vtailq and cascodes on vcasp or vcasn, and mirrors are gated from inside the core. The cascodes include the tail cascode of each OTA.
 
 | Run |  |
 |---|---|
