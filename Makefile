@@ -9,6 +9,7 @@ SIGNOFF := signoff
 PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+LAYOUT_CELLS := bpf_core
 
 .PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
 	trim-table plots clean
@@ -77,11 +78,13 @@ overload: setup layout
 	@$(call record_sim,build/records/overload.log,overload,$(OVERLOAD_CORNERS),overload)
 	$(PYTHON) benches/records_report.py overload build/records/overload.log --output doc/records.md
 
-layout: setup build/gds/bpf_core.gds
+layout: setup $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/bpf_core.gds: layout/bpf_core.py cells/bpf_core.spice cells/ota_bd.spice
+build/gds/bpf_core.gds: cells/ota_bd.spice
+
+build/gds/%.gds: layout/%.py layout/primitives.py cells/%.spice
 	@mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/bpf_core.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # The nominal ratio table of the trim procedure, from the typical transistor run
 trim-table: setup
