@@ -8,8 +8,10 @@ Source-follower buffer into 2 pF
 vsup vdd 0 {vdd}
 xbias vtail vtailq vbn vbnq vcasn vcasp vbuf vdd 0 bench_bias
 
+* the buffer on its own supply, so its current reads from the source on an extracted netlist too
+vbufsup vddbuf 0 {vdd}
 vin in 0 dc {vcm} ac 1 sin({vcm} {amp} 1k)
-xdut in out vbuf vdd 0 sf_buf
+xdut in out vbuf vddbuf 0 sf_buf
 cload out 0 2p
 
 btemp tk 0 v={temper + 273.15}
@@ -17,7 +19,7 @@ btemp tk 0 v={temper + 273.15}
 .control
 op
 let vout_dc = v(out)
-let ibuf_na = 1e9 * abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[id])
+let ibuf_na = -1e9 * i(vbufsup)
 let vsd_dc_mv = 1000 * (v(vdd) - v(out))
 echo "vout_dc = $&vout_dc"
 echo "ibuf_na = $&ibuf_na"
@@ -28,13 +30,10 @@ ac lin 1 1k 1k
 let gain_ac = abs(v(out))
 echo "gain_ac = $&gain_ac"
 
-save all @m.xdut.xmb.msky130_fd_pr__pfet_01v8[id]
 tran 2u 6m
 meas tran inpp pp v(in) from=2m to=6m
 meas tran outpp pp v(out) from=2m to=6m
 meas tran outmax max v(out) from=2m to=6m
-meas tran ibufmin min @m.xdut.xmb.msky130_fd_pr__pfet_01v8[id] from=2m to=6m
-meas tran ibufmax max @m.xdut.xmb.msky130_fd_pr__pfet_01v8[id] from=2m to=6m
 let gain = outpp / inpp
 let vsd_min_mv = 1000 * (v(vdd)[0] - outmax)
 let vsd_margin_mv = vsd_min_mv - 4000 * op1.ut
