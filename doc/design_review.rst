@@ -184,8 +184,9 @@ of the same file.
    * - R21
      - The buffer deck reads its current source by instance name, which a flat extraction renames.
      - Minor
-     - To be done with the drawing of sf_buf: the deck reads the block's own supply source.
-     - Not covered yet: the buffer deck's row in sf_buf's own configuration
+     - The buffer deck puts sf_buf on its own supply source and reads the current there.
+     - ``sf_buf:out_dc_level`` (bench ``buffer`` on the extracted sf_buf, ``signoff/sf_buf.toml``), which
+       also prints ibuf_na
    * - R22
      - The branch cut-off of a bulk-driven OTA with sinks at 0.75 of the tail sits near 163 mV on the well
        at typical and 150 mV at slow_cold, not 210 mV.
