@@ -1,4 +1,6 @@
 * Q DAC ratios at frequency code 16
+.include ../cells/bias_tree.spice
+.include ../cells/fdac.spice
 
 vsup vdd 0 {vdd}
 iref vdd iref 5n

@@ -16,9 +16,21 @@ xinv1n q1b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42
 xqin qinx vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two tail units, 0.40 I_T
 xqincasc qin vcasp qinx vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ OTA cascode geometry
 
-* NMOS diode, six self-cascoded cells (W=10 L=20 under W=40 L=2)
-xqdbot qdmid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ six cells, 1200 um2
-xqdtop qin qin qdmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=6 mult=6 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode, 40x the bottom's W/L
+* NMOS diode, six self-cascoded cells (W=10 L=20 under four W=10 L=2 fingers), 1200 um2
+* The cascode is written as the four fingers that are drawn, because one W=40 device puts every Q ratio
+* 0.4 % lower in this model.
+xqd1bot qdmid1 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd1top qin qin qdmid1 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode, 40x the bottom's W/L in all
+xqd2bot qdmid2 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd2top qin qin qdmid2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqd3bot qdmid3 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd3top qin qin qdmid3 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqd4bot qdmid4 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd4top qin qin qdmid4 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqd5bot qdmid5 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd5top qin qin qdmid5 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqd6bot qdmid6 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqd6top qin qin qdmid6 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
 
 * power-up kick on the cells' gate
 * qin holds the diode and leg cells, about 3,400 um2 of gate, which the 3 nA tail copy would take
@@ -29,19 +41,23 @@ xkickq qin kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58
 * Weights in sixths: 2 always on, 1 off by q0, 2 off by q1, and 1 off by either. The sums give
 * 6, 4, 3 and 2 sixths, the same products as a 2/3 leg switched by q0 ahead of a mirror halved
 * by q1, with one PMOS copy in place of two.
-xqabot qamid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ two cells
-xqatop vtailq qin qamid vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=2 mult=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode
+xqa1bot qamid1 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqa1top vtailq qin qamid1 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqa2bot qamid2 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqa2top vtailq qin qamid2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
 
 xqbbot qbmid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
-xqbtop qbsw qin qbmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode
+xqbtop qbsw qin qbmid vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
 xqbsw vtailq q0b qbsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q0 low
 
-xqcbot qcmid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ two cells
-xqctop qcsw qin qcmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=2 mult=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode
+xqc1bot qcmid1 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqc1top qcsw qin qcmid1 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
+xqc2bot qcmid2 qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
+xqc2top qcsw qin qcmid2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
 xqcsw vtailq q1b qcsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q1 low
 
 xqdlbot qdlmid qin vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one cell
-xqdltop qdlsw qin qdlmid vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ self-cascode
+xqdltop qdlsw qin qdlmid vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ self-cascode
 xqdlswa qdlx q0b qdlsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q0 low
 xqdlswb vtailq q1b qdlx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, q1 low
 

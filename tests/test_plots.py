@@ -290,8 +290,9 @@ def layout_case(change):
 
 
 @pytest.mark.parametrize("text, message", [
-    (layout_case(lambda data: data["layers"].pop("capm")), "nothing on capm"),
-    (layout_case(lambda data: data["layers"].update(met2=[])), "nothing on met2"),
+    (layout_case(lambda data: data["layers"].pop("capm")), "no layer capm"),
+    (layout_case(lambda data: data["layers"].update(diff=[])), "nothing on diff"),
+    (layout_case(lambda data: data["layers"].update(met1=[])), "nothing on met1"),
     (layout_case(lambda data: data["layers"]["poly"][0].__delitem__(slice(2, None))), "polygon on poly is garbled"),
     (layout_case(lambda data: data["layers"]["met3"][0][1].append(1.0)), "polygon on met3 is garbled"),
     (layout_case(lambda data: data["layers"]["met3"][0][1].__setitem__(0, "x")), "polygon on met3 is garbled"),
@@ -304,6 +305,14 @@ def test_read_layout_rejects(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(plots.PlotError, match=message):
         plots.read_layout(path)
+
+
+def test_read_layout_block_without_capacitors(tmp_path):
+    path = tmp_path / "layout.json"
+    path.write_text(layout_case(lambda data: data["layers"].update(capm=[], met4=[])))
+    cell, bbox, polygons = plots.read_layout(path)
+    assert polygons["capm"] == [] and polygons["met4"] == []
+    assert len(polygons["met1"]) == 2
 
 
 def test_read_layout_missing(tmp_path):

@@ -20,8 +20,7 @@ RUN_DIR = Path("build/plots")
 CONFIG = "signoff/channel.toml"
 NOISE_CSV = Path("build/records/noise_density.csv")
 THD_CSV = Path("build/records/thd_sweep.csv")
-GDS = Path("build/gds/bpf_core.gds")
-LAYOUT_JSON = RUN_DIR / "layout.json"
+DRAWN = ["bpf_core", "fdac", "qdac", "bias_tree", "sf_buf"]
 
 CORNERS = ["typical", "slow_cold", "fast_hot", "slow_cold_caplow", "fast_hot_lowvdd_caphigh"]
 THD_CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -34,7 +33,7 @@ NOISE_SPAN_HZ = (100.0, 10e3)
 MAX_PNG_BYTES = 150_000
 DPI = 100
 
-# sky130 drawing layers, bottom to top
+# sky130 drawing layers, bottom to top; a block may leave out all but the first three after nwell
 LAYERS = [
     ("nwell", 64, 20, "#9cc59c"),
     ("diff", 65, 20, "#2e8b57"),
@@ -45,6 +44,7 @@ LAYERS = [
     ("capm", 89, 44, "#ff7f0e"),
     ("met4", 71, 20, "#8c564b"),
 ]
+REQUIRED_LAYERS = ("diff", "poly", "met1")
 
 
 class PlotError(Exception):
@@ -333,7 +333,9 @@ def read_layout(path):
         raise PlotError(f"{path}: bad bounding box {bbox}")
     polygons = {}
     for name, *_ in LAYERS:
-        if not layers.get(name):
+        if name not in layers:
+            raise PlotError(f"{path}: no layer {name}")
+        if name in REQUIRED_LAYERS and not layers[name]:
             raise PlotError(f"{path}: nothing on {name}")
         polygons[name] = []
         for polygon in layers[name]:
@@ -347,18 +349,22 @@ def read_layout(path):
     return cell, bbox, polygons
 
 
-def layout_dump(layout_python):
+def gds_path(cell):
+    return Path(f"build/gds/{cell}.gds")
+
+
+def layout_dump(layout_python, cell):
     # klayout.db is in the EDA Python and matplotlib in ours, so the polygons cross over in a JSON file
-    gds = ROOT / GDS
+    gds = ROOT / gds_path(cell)
     if not gds.is_file():
-        raise PlotError(f"{GDS} is missing; `make layout` writes it")
-    output = ROOT / LAYOUT_JSON
+        raise PlotError(f"{gds_path(cell)} is missing; `make layout` writes it")
+    output = ROOT / RUN_DIR / f"layout_{cell}.json"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.unlink(missing_ok=True)
     done = subprocess.run([layout_python, str(ROOT / SCRIPT), "--dump-layout", str(gds), str(output)],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise PlotError(f"{layout_python} could not read {GDS}: {(done.stdout + done.stderr).strip()}")
+        raise PlotError(f"{layout_python} could not read {gds_path(cell)}: {(done.stdout + done.stderr).strip()}")
     return output
 
 
@@ -523,17 +529,21 @@ def draw_startup(path):
     save(figure, path, STARTUP_RUN.text())
 
 
-def draw_layout(path, layout_python):
+def draw_layout(path, layout_python, block):
     from matplotlib.collections import PolyCollection
     from matplotlib.patches import Patch
 
-    cell, bbox, polygons = read_layout(layout_dump(layout_python))
+    cell, bbox, polygons = read_layout(layout_dump(layout_python, block))
+    if cell != block:
+        raise PlotError(f"{gds_path(block)} holds the cell {cell}")
     plt = pyplot()
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     figure, axes = plt.subplots(figsize=(8.0, 1.2 + 6.4 * height / width))
     figure.subplots_adjust(left=0.07, right=0.86, top=0.93, bottom=0.15)
     handles = []
     for name, _, _, color in LAYERS:
+        if not polygons[name]:
+            continue
         # capm lies exactly under the met4 top plates, so it is hatched to stay visible
         if name == "capm":
             style = {"facecolor": "none", "edgecolor": color, "hatch": "////"}
@@ -551,7 +561,7 @@ def draw_layout(path, layout_python):
     axes.tick_params(labelsize=7)
     axes.set_title(f"{cell}, {width:.1f} \u00b5m \u00d7 {height:.1f} \u00b5m", fontsize=10)
     axes.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
-    save(figure, path, f"make layout ({GDS}, written by layout/bpf_core.py)")
+    save(figure, path, f"make layout ({gds_path(block)}, written by layout/{block}.py)")
 
 
 # Plots
@@ -574,8 +584,9 @@ PLOTS = {
                              "fast_hot, with the 1 % limit", [], f"{THD_CSV}, which `make thd-sweep` writes"),
     "startup": Plot(draw_startup, "The signals out, bp, lp and vcm from the start of the supply ramp, typical "
                     "corner, code 16, Q code 3", [STARTUP_RUN], ""),
-    "layout": Plot(draw_layout, "The drawn core by layer", [], f"{GDS}, which `make layout` writes"),
 }
+PLOTS.update({f"layout_{cell}": Plot(draw_layout, f"The drawn {cell} by layer", [],
+                                     f"{gds_path(cell)}, which `make layout` writes") for cell in DRAWN})
 
 
 def write_readme(folder):
@@ -638,8 +649,8 @@ def main(argv=None):
             continue
         path = output / f"{name}.png"
         try:
-            if name == "layout":
-                draw_layout(path, arguments.layout_python)
+            if name.startswith("layout_"):
+                draw_layout(path, arguments.layout_python, name[len("layout_"):])
             else:
                 PLOTS[name].draw(path)
         except PlotError as error:

@@ -243,7 +243,7 @@ dynamic range of more than 52 dB (70.7 mVrms at 200 mVpp against 0.163 mVrms).
 bp, lp and out after a supply ramp from 0 V at typical, Q code 3, with the vertical PNPs of the input pairs
 attached.
 
-![Drawn core](plots/layout.png)
+![Drawn core](plots/layout_bpf_core.png)
 
 The drawn core. The four OTA slices (OTA1, OTA2, OTA4, OTA3) sit in one row over the eight MIM units, C1 C2 C1 C2
 over C2 C1 C2 C1, so that a gradient cancels in Cbp/Clp. Each slice's tail is a column of five W=4 L=20 units at
