@@ -44,8 +44,20 @@ The signals out, bp, lp and vcm from the start of the supply ramp, typical corne
 
     signoff sim signoff/channel.toml startup --corner typical --samples 0 -j 1 --out build/plots/startup_typical
 
-## layout.png
+## layout_bpf_core.png
 
-The drawn core by layer.
+The drawn bpf_core by layer.
 
 Made from build/gds/bpf_core.gds, which `make layout` writes.
+
+## layout_qdac.png
+
+The drawn qdac by layer.
+
+Made from build/gds/qdac.gds, which `make layout` writes.
+
+## layout_sf_buf.png
+
+The drawn sf_buf by layer.
+
+Made from build/gds/sf_buf.gds, which `make layout` writes.
