@@ -1,4 +1,6 @@
 * Bias blocks with OTA replica loads, frequency code 16, Q code 2
+.include ../cells/fdac.spice
+.include ../cells/qdac.spice
 
 vsup vdd 0 {vdd}
 vbias vddb 0 {vdd}
