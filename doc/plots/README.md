@@ -56,6 +56,12 @@ The drawn qdac by layer.
 
 Made from build/gds/qdac.gds, which `make layout` writes.
 
+## layout_bias_tree.png
+
+The drawn bias_tree by layer.
+
+Made from build/gds/bias_tree.gds, which `make layout` writes.
+
 ## layout_sf_buf.png
 
 The drawn sf_buf by layer.
