@@ -9,7 +9,7 @@ SIGNOFF := signoff
 PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := bpf_core sf_buf qdac bias_tree
+LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf
 
 .PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
 	trim-table plots clean

@@ -22,7 +22,8 @@ xdut in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd 0 bpf_core
 * next stage and the wiring outside the core, as in bpf_channel
 xbuf bp out vbuf vdd 0 sf_buf
 cload out 0 2p
-xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf 0 wire_loads
+* the DACs' own lines vnref and kick are not in this bench, so their loads go to ground
+xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf 0 0 0 wire_loads
 
 * injection for node capacitance
 iinjbp 0 bp dc 0 ac 0

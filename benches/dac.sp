@@ -1,4 +1,5 @@
 Frequency DAC: OTA tail current and Gm at all 32 codes
+.include ../cells/bias_tree.spice
 
 vsup vdd 0 {vdd}
 iref vdd iref 5n

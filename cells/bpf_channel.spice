@@ -9,5 +9,5 @@ xcore in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd vss bpf_core
 xbuf bp out vbuf vdd vss sf_buf
 
 * wiring outside the core
-xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf vss wire_loads
+xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf vnref kick vss wire_loads
 .ends bpf_channel
