@@ -10,6 +10,8 @@ PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf
+# every drawn block on its own, then the channel and the junction condition
+CONFIGS := $(LAYOUT_CELLS:bpf_core=core) channel junction
 
 .PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
 	trim-table plots clean
@@ -97,11 +99,8 @@ plots: setup layout
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/channel.toml
-	$(SIGNOFF) run signoff/junction.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 setup:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest

@@ -171,16 +171,19 @@ of the same file.
      - netgen merges parallel devices but not series ones, so a leg drawn as separate cells has more devices
        and inner nets than a schematic whose copies share their inner nodes, and fails LVS.
      - Serious
-     - To be done with the drawing of fdac, qdac and bias_tree: each cell drawn apart becomes its own
-       instance with its own inner nodes.
-     - Not covered yet: LVS in each block's own configuration, which comes with its layout
+     - Each cell drawn apart is its own instance with its own inner nodes: the unit and s cells of fdac, the
+       diode and leg cells of qdac, and the reference and leg cells of bias_tree. The coarse fingers of fdac
+       share one strapped mid node per leg, so they are parallel devices and stay one instance with m = mult.
+     - ``lvs`` in ``signoff/fdac.toml``, ``signoff/qdac.toml`` and ``signoff/bias_tree.toml``, and the bias,
+       qratio and dac decks there and in ``signoff/channel.toml``
    * - R20
      - Once fdac is drawn, a fault patch that edits only cells/fdac.spice changes nothing that is simulated.
      - Serious
-     - To be done with the drawing of fdac: each patch edits layout/fdac.py and cells/fdac.spice together and
-       rebuilds the layout.
-     - Not covered yet: the [[fault]] entries of ``signoff/channel.toml`` once fdac has its layout key. Today
-       fdac is simulated from its schematic, so both patches still move the simulated netlist.
+     - Each patch edits layout/fdac.py and cells/fdac.spice together, and its [[fault]] entry rebuilds the
+       layout (``make -B layout``), so LVS still matches and the extraction carries the slip.
+     - The two circuit [[fault]] entries of ``signoff/channel.toml`` on the extracted fdac
+       (``channel:dac_monotonic`` and ``channel:model_boundary_step_min``), and a layout fault of its own,
+       a dummy finger wired into leg 0, which ``lvs`` in ``signoff/fdac.toml`` catches
    * - R21
      - The buffer deck reads its current source by instance name, which a flat extraction renames.
      - Minor
@@ -215,6 +218,7 @@ of the same file.
      - Coarse legs drawn from 16, 20, 25 and 31 equal fingers give 1.240 for the last ratio, which takes half
        a point off the step at code 23 to 24.
      - Minor
-     - To be done with the drawing of fdac: the finger counts and widths go into cells/fdac.spice, and the
-       model bench runs before they are fixed.
-     - Not covered yet: ``channel:model_boundary_step_min`` with the drawn legs
+     - The counts (16, 20, 25 and 31 fingers of W=2.415) and widths are in cells/fdac.spice. With them the
+       model bench put the smallest boundary step at 1.84 % (fast_hot), so the s cells were widened from
+       W=7.69 to W=7.9, which brought it to 2.38 % (doc/notes/fdac-coarse-finger-counts.md).
+     - ``channel:model_boundary_step_min`` and ``channel:model_boundary_step_max`` on the extracted fdac

@@ -50,6 +50,12 @@ The drawn bpf_core by layer.
 
 Made from build/gds/bpf_core.gds, which `make layout` writes.
 
+## layout_fdac.png
+
+The drawn fdac by layer.
+
+Made from build/gds/fdac.gds, which `make layout` writes.
+
 ## layout_qdac.png
 
 The drawn qdac by layer.
