@@ -34,58 +34,64 @@ Twelve such channels are meant to share one bias tree.
 ## Results
 
 The datasheet, doc/datasheet.md, gives the trim procedure, the curves and the special cases. Each figure names
-the netlist that it comes from. "Extracted" figures simulate bpf_core from its drawn layout (Magic's extraction
-with wiring capacitance) and the other blocks from their schematics with estimated wire loads, in one run of
-`signoff run signoff/channel.toml` over its five corners (typical is tt, 1.80 V, 37 C), of
-`signoff run signoff/core.toml` for the core's own balance and of `signoff run signoff/junction.toml` for the
-junction row. "Schematic" figures are from `signoff sim` of the same benches at typical with every block from its
-schematic and 150 fF of estimated wiring on bp and lp. The mismatch rows take 20 fixed-seed samples. The table is
-the same as the datasheet's, which also splits the power by block.
+the netlist that it comes from. "Extracted" figures simulate every block (bpf_core, fdac, qdac, bias_tree and
+sf_buf) from its drawn layout, Magic's extraction with wiring capacitance, with estimated wire loads only on the
+routes between blocks (cells/wire_loads.spice). They come from one run of `signoff run signoff/channel.toml` over
+its five corners (typical is tt, 1.80 V, 37 C), from each block's own configuration for the rows on one block,
+and from `signoff run signoff/junction.toml` for the junction row. "Schematic" figures are from
+`signoff sim signoff/channel.toml BENCHES --corner typical --schematic`, with every block from its schematic and
+no wiring inside any block. The mismatch rows take 20 fixed-seed samples. The table is the same as the
+datasheet's, which also splits the power by block.
 
 | Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst (where) | Bench |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 915.84 to 992.16 Hz | 944.8 Hz | 962.1 Hz | 952.5 Hz (fast_hot), 967.0 Hz (fast_hot_lowvdd_caphigh) | trim |
-| Same, across the mismatch run | 915.84 to 992.16 Hz | 939.8 to 967.6 Hz | 938.2 to 965.6 Hz | (typical only) | trim |
-| Untrimmed f0 at code 0 | at most 870 Hz | 677.9 Hz | 639.0 Hz | 765.8 Hz (slow_cold_caplow) | reach |
-| Untrimmed f0 at code 31 | at least 1050 Hz | 1483.8 Hz | 1399.2 Hz | 1186.0 Hz (fast_hot_lowvdd_caphigh) | reach |
-| Largest step between adjacent codes | at most 5 % | 3.39 % | 3.39 % | 3.88 % (slow_cold), 4.18 % across mismatch | dac |
-| Smallest step between adjacent codes | at least 0 % | 2.51 % | 2.51 % | 2.16 % (fast_hot), 2.48 % across mismatch | dac |
-| Q at Q code 0, trimmed | at most 1.2 | 1.074 | 1.079 | 1.082 (slow_cold_caplow) | q |
-| Q at Q code 3, trimmed | at least 2.8 | 3.201 | 3.224 | 3.104 (slow_cold) | q |
-| Q at Q code 0, 20 samples at typical and slow_cold | at most 1.2 | 1.033 to 1.116 | 1.041 to 1.129 | 1.130 (slow_cold, sample 4) | q |
-| Q at Q code 3, 20 samples at typical and slow_cold | at least 2.8 | 3.075 to 3.325 | 3.099 to 3.436 | 2.982 (slow_cold, sample 7) | q |
-| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 166.8 uVrms | 162.8 uVrms | 176.0 uVrms (fast_hot) | noise |
-| THD at 50 mVpp, Q code 0 | at most 1 % | 0.167 % | 0.178 % | 0.198 % (fast_hot) | thd |
-| Power, trimmed, Q code 2 | at most 350 nW | 108.1 nW | 114.9 nW | (typical only) | power |
-| Power, stretch goal | at most 150 nW | 108.1 nW, met | 114.9 nW, met | (typical only) | power |
-| Power at every corner, its own supply and trimmed code | at most 150 nW | 108.1 nW | 114.9 nW | 119.4 nW (fast_hot_lowvdd_caphigh) | power |
-| Model f0 against the transistors, worst of eight codes | at most 3 % | 0.79 % | 0.82 % | 0.95 % (slow_cold_caplow, code 7) | model |
+| Centre frequency after trim | 915.84 to 992.16 Hz | 943.8 Hz | 961.6 Hz | 948.7 Hz (fast_hot), 961.6 Hz (typical) | trim |
+| Same, across the mismatch run | 915.84 to 992.16 Hz | 941.5 to 972.7 Hz | 942.0 to 969.3 Hz | (typical only) | trim |
+| Untrimmed f0 at code 0 | at most 870 Hz | 674.8 Hz | 636.1 Hz | 755.6 Hz (slow_cold_caplow) | reach |
+| Untrimmed f0 at code 31 | at least 1050 Hz | 1478.7 Hz | 1394.1 Hz | 1171.4 Hz (fast_hot_lowvdd_caphigh) | reach |
+| Largest step between adjacent codes | at most 5 % | 3.39 % | 3.39 % | 3.63 % (slow_cold), 4.09 % across mismatch | dac |
+| Smallest step between adjacent codes | at least 0 % | 2.54 % | 2.54 % | 2.46 % (fast_hot_lowvdd_caphigh), 2.01 % across mismatch | dac |
+| Q at Q code 0, trimmed | at most 1.2 | 1.069 | 1.075 | 1.080 (slow_cold_caplow) | q |
+| Q at Q code 3, trimmed | at least 2.8 | 3.185 | 3.211 | 3.099 (slow_cold) | q |
+| Q at Q code 0, 20 samples at typical and slow_cold | at most 1.2 | 1.022 to 1.110 | 1.053 to 1.109 | 1.110 (slow_cold, sample 1) | q |
+| Q at Q code 3, 20 samples at typical and slow_cold | at least 2.8 | 3.029 to 3.320 | 3.152 to 3.359 | 3.035 (slow_cold, sample 12) | q |
+| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 167.1 uVrms | 162.9 uVrms | 176.4 uVrms (fast_hot) | noise |
+| THD at 50 mVpp, Q code 0 | at most 1 % | 0.165 % | 0.179 % | 0.197 % (fast_hot) | thd |
+| Power, trimmed, Q code 2 | at most 350 nW | 108.1 nW | 115.0 nW | (typical only) | power |
+| Power, stretch goal | at most 150 nW | 108.1 nW, met | 115.0 nW, met | (typical only) | power |
+| Power at every corner, its own supply and trimmed code | at most 150 nW | 108.1 nW | 115.0 nW | 118.6 nW (fast_hot) | power |
+| Model f0 against the transistors, worst of eight codes | at most 3 % | 0.79 % | 0.83 % | 0.96 % (slow_cold_caplow, code 7) | model |
 | Selectivity, tones at f0/8 and 8 f0, code 16 | at least 12 dB | 24.5 dB | 24.3 dB | 20.9 dB (fast_hot_lowvdd_caphigh) | function |
 | Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 83.7 deg | 83.6 deg | 82.8 deg (fast_hot) | stability |
-| Settling after a supply ramp, Q code 3 | at most 10 ms | 1.22 ms | 1.22 ms | 1.40 ms (fast_hot) | startup |
+| Settling after a supply ramp, Q code 3 | at most 10 ms | 1.23 ms | 1.29 ms | 1.48 ms (fast_hot) | startup |
 | bp and lp after power-up | within 100 mV of vcm | 0.3 mV, -0.8 mV | 0.3 mV, -0.8 mV | -1.2 mV (lp, fast_hot_lowvdd_caphigh) | startup |
-| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | -43.1 mV (fast_hot_lowvdd_caphigh, sample 11) | startup |
-| Cbp and Clp of the core deck against the channel's | within 1 % | -0.003 %, -0.003 % | -0.006 %, -0.003 % | -0.008 % (slow_cold_caplow) | nodes |
-| Gm ratio of code 0 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -1.10 to 0.80 % | -1.10 to 0.80 % | (typical only) | dac |
-| Gm ratio of code 31 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -0.56 to 0.80 % | -0.56 to 0.80 % | (typical only) | dac |
-| Model's step across each coarse boundary | 1.5 to 4.5 % | 3.11 to 3.17 % | 3.11 to 3.17 % | 2.04 % (fast_hot), 3.54 % (slow_cold) | model |
-| Model's worst trimmed error, budget | at most 4 % | 2.75 % | 3.05 % | 3.80 % (fast_hot_lowvdd_caphigh) | model |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | 31.9 mV (fast_hot, sample 5) | startup |
+| Cbp and Clp of the core deck against the channel's | within 1 % | -0.003 %, -0.003 % | -0.005 %, -0.003 % | -0.009 % (slow_cold_caplow) | nodes |
+| Gm ratio of code 0 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -1.23 to 1.21 % | -0.97 to 0.78 % | (typical only) | dac |
+| Gm ratio of code 31 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -0.71 to 0.93 % | -0.72 to 0.99 % | (typical only) | dac |
+| Model's step across each coarse boundary | 1.5 to 4.5 % | 2.38 to 3.16 % | 2.37 to 3.16 % | 2.37 % (typical), 3.33 % (fast_hot_lowvdd_caphigh) | model |
+| Model's worst trimmed error, budget | at most 4 % | 2.76 % | 3.06 % | 3.06 % (typical) | model |
 | Cbp/Clp of the extracted core alone | 0.98 to 1.02 | | 1.012 | 1.011 to 1.014 | core (signoff/core.toml) |
-| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0059 % (sf, 1.98 V) | junction (signoff/junction.toml) |
+| Largest and smallest step of the extracted fdac alone | at most 5 %, at least 0 % | | 3.39 %, 2.54 % | 3.63 % (slow_cold), 2.47 % (fast_hot) | dac (signoff/fdac.toml) |
+| OTA3's tail over the others' at Q code 3, extracted qdac alone | 0.31 to 0.345 | | 0.3273 | 0.3258 (slow_cold) to 0.3297 (fast_hot) | qratio (signoff/qdac.toml) |
+| Tail VSD and sink VDS under their cascodes, extracted bias_tree alone | at least 120 mV | | 239.5 mV, 291.2 mV | 227.1 mV, 230.8 mV (fast_hot) | bias (signoff/bias_tree.toml) |
+| DC level of out, extracted sf_buf alone | 0.9 to 1.4 V | | 1.117 V | 0.963 V (fast_hot) to 1.281 V (slow_cold) | buffer (signoff/sf_buf.toml) |
+| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0061 % (sf, 1.62 V) | junction (signoff/junction.toml) |
 
 The model (model/) predicts f0 at codes 0, 7, 8, 15, 16, 23, 24 and 31 from kb, Cbp, Clp and the DAC's tail
-currents, each taken from the ota, core and dac decks at the same corner, and reads 0.50 to 0.95 % below the
-channel at every one of them. Its noise estimate at typical, 187.0 uVrms (175.3 uVrms thermal with a 1/f corner
-of 135.1 Hz), stands beside the 162.8 uVrms of .noise in the noise bench.
+currents, each taken from the ota, core and dac decks at the same corner, and reads 0.64 to 0.96 % below the
+channel at every one of them. Its noise estimate at typical, 186.9 uVrms (175.3 uVrms thermal with a 1/f corner
+of 135.1 Hz), stands beside the 162.9 uVrms of .noise in the noise bench.
 
-At the typical corner the extracted core has Cbp = 4.378 pF and Clp = 4.325 pF, against 4.120 pF and 4.083 pF in
-the schematic, so the untrimmed f0 at code 16 falls from 1020.4 Hz to 962.1 Hz. The coarse reference of fdac is
+At the typical corner the extracted core has Cbp = 4.380 pF and Clp = 4.325 pF, against 4.120 pF and 4.083 pF in
+the schematic, so the untrimmed f0 at code 16 falls from 1020.1 Hz to 961.6 Hz. The coarse reference of fdac is
 sized so that the extracted channel reads near 954 Hz at code 16, and the trim keeps code 16 there
-(doc/notes/extracted-core-capacitance.md). A negative junction loss means that the source-to-well junction is
-reverse biased, so the well feeds the pair a little leakage instead of taking current from it. The junction
-bench moves in, bp and lp by the largest well swing of normal operation, the peak of bp or lp at code 31 and Q
-code 3 for 50 mVpp in, which it measures at each corner. The settling time is the last moment at which out, bp or
-lp leaves a 5 mV band around its final value. Open items stand in `signoff/pending`.
+(doc/notes/extracted-core-capacitance.md). The schematic reads 1020.1 Hz at code 16, so its trim picks code 13.
+A negative junction loss means that the source-to-well junction is reverse biased, so the well feeds the pair a
+little leakage instead of taking current from it. The junction bench moves in, bp and lp by the largest well
+swing of normal operation, the peak of bp or lp at code 31 and Q code 3 for 50 mVpp in, which it measures at each
+corner. The settling time is the last moment at which out, bp or lp leaves a 5 mV band around its final value.
+Open items stand in `signoff/pending`.
 
 The crossings of the supply, temperature and process ranges (sf and fs at both temperature and supply ends, ss
 hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
@@ -100,19 +106,43 @@ each part with the typical trim table, and at a crossing the samples' mean is th
 
 ## Layout
 
-The biquad core is drawn by `layout/bpf_core.py` (klayout.db, `make layout`) and is 183.3 by 122.3 um
-(22,413 um2). The four OTA slices sit in one row, OTA1, OTA2, OTA4 and OTA3 from left to right, so the two OTAs
-that set f0 are neighbours and are drawn alike. In each slice the tail is a column of five W=4 L=20 units at the
-top of the vdd n-well, with n-taps on both sides. Below it the tail cascode and the cascoded mirror share the same
-well, the two input devices sit below that in their own n-wells (in, vcm, bp or lp) inside a p-tap ring at vss,
-and the fold sinks and NMOS cascodes run along the p-tap row at the bottom. OTA3's sinks take their gate from the
-vbnq track, the others from vbn. Below the row, the eight MIM units form two rows of four, C1 C2 C1 C2 over
-C2 C1 C2 C1, with the bp bus above and the lp bus below.
+Every block is drawn by its own short klayout.db script under layout/ (`make layout` writes build/gds/), and
+all five share the primitives of layout/primitives.py. Each has a configuration of kind analog in signoff/ that
+holds zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and one row on the extracted
+block alone at typical, slow_cold and fast_hot. Every configuration's last line reads SIGNOFF PASS.
 
-`signoff run signoff/core.toml` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS
-match of 56 devices and 12 ports, and Cbp/Clp of 1.011 to 1.014 on the extracted core against a limit of 1 +-2 %
-at typical, slow_cold and fast_hot. Its last line reads SIGNOFF PASS. The planted layout fault (one C2 unit's
-top-plate strap left off) fails LVS.
+| Block | Size | Area | LVS | Wiring | Configuration |
+|---|---|---|---|---|---|
+| bpf_core | 183.2 x 122.3 um | 22,413 um2 | 56 devices, 12 ports | 1654 fF | signoff/core.toml |
+| fdac | 306.5 x 146.2 um | 44,803 um2 | 96 devices, 13 ports | 1441 fF | signoff/fdac.toml |
+| qdac | 469.0 x 28.7 um | 13,447 um2 | 41 devices, 10 ports | 532 fF | signoff/qdac.toml |
+| bias_tree | 244.4 x 202.5 um | 49,499 um2 | 149 devices, 8 ports | 1971 fF | signoff/bias_tree.toml |
+| sf_buf | 24.2 x 21.0 um | 510 um2 | 2 devices, 5 ports | 73 fF | signoff/sf_buf.toml |
+| Channel, blocks only | | 130,672 um2 | | | |
+
+Areas are the blocks' bounding boxes, and LVS counts devices after netgen has merged parallel fingers. The
+top level bpf_channel stays a schematic that joins the five extracted blocks through the wire-load estimate.
+
+In bpf_core the four OTA slices sit in one row, OTA1, OTA2, OTA4 and OTA3 from left to right, so the two OTAs
+that set f0 are neighbours and are drawn alike. In each slice the tail is a column of five W=4 L=20 units at the
+top of the vdd n-well, the two input devices sit in their own n-wells (in, vcm, bp or lp) inside a p-tap ring at
+vss, and the fold sinks run along the p-tap row at the bottom. Below the row the eight MIM units form two rows
+of four, C1 C2 C1 C2 over C2 C1 C2 C1. In fdac the coarse legs are 16, 20, 25 and 31 equal fingers interleaved
+with the reference's seven in one row with dummies at both ends, and the fine stage's unit and s cells share an
+array whose every leg is centred on its middle line. In qdac the six diode cells and the 2, 1, 2 and 1 leg cells
+are interleaved in one row with dummies. bias_tree spreads the 9 buffer-leg and 11 vcasp-leg cells through the
+45 cells of its reference in one array ringed by dummies. sf_buf keeps the lvt follower in its own n-well on
+out and the four source units in the vdd well.
+
+The planted layout faults, one C2 unit's top-plate strap left off in bpf_core and a dummy finger of fdac wired
+into coarse leg 0, both fail LVS. The two circuit faults of fdac edit its drawing and its schematic together, so
+the extraction carries the slip.
+
+![bpf_core](doc/plots/layout_bpf_core.png)
+![fdac](doc/plots/layout_fdac.png)
+![qdac](doc/plots/layout_qdac.png)
+![bias_tree](doc/plots/layout_bias_tree.png)
+![sf_buf](doc/plots/layout_sf_buf.png)
 
 ## Pins
 
@@ -138,11 +168,12 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 
 ```
 make          # the channel at the typical corner: every row bench, figures printed
-make test     # the Python tests, the layout, then signoff run on signoff/core.toml, channel.toml and junction.toml
+make test     # the Python tests, the layout, then signoff run on every configuration in signoff/
 ```
 
-Both draw the core first (`make layout` writes build/gds/bpf_core.gds with the klayout module of `$PYTHON_EXE`).
-`.ci/run` calls `make test` and prints its wall time. Other targets run corner sets while designing: `make slow`,
+Both draw the five blocks first (`make layout` writes build/gds/ with the klayout module of `$PYTHON_EXE`).
+`make test` runs core, fdac, qdac, bias_tree, sf_buf, channel and junction in that order and prints
+signoff/pending at the end. `.ci/run` calls `make test` and prints its wall time. Other targets run corner sets while designing: `make slow`,
 `make fast`, `make extremes`, `make mc` (20 mismatch samples of the trim and the DAC), `make blocks` (the block
 benches) and `make crossings` (every block deck and the trim, reach, q, thd, startup and stability benches at the
 ten crossing corners of benches/crossings.toml, outside CI). `make trim-table` writes the trim procedure's ratio
@@ -167,8 +198,8 @@ runs in. Without it the figures move by about 0.1 %.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: ota_bd, bpf_core, bias_tree, fdac, qdac, sf_buf, the top level bpf_channel and the wire-load estimate outside the core |
-| layout/ | the klayout.db script that draws bpf_core |
+| cells/ | one block a file, hand-written SPICE: ota_bd, bpf_core, bias_tree, fdac, qdac, sf_buf, the top level bpf_channel and the wire-load estimate between blocks |
+| layout/ | one klayout.db script a drawn block and the drawing primitives that they share |
 | benches/ | block decks (ota, core, buffer, bias, dac, qratio), the channel decks (reach, function, stability) and their fixture, `channel.py` for the channel benches that trim first, `model_bench.py`, the records' benches and report, and the crossings configuration with its report generator |
 | model/ | the biquad's equations, the error budget, the trim procedure and its ratio table, and the measurements |
 | signoff/ | the configurations, the locked limits and the list of open items |

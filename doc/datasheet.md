@@ -11,11 +11,11 @@ by the bulk factor kb (0.18 at typical) and a tail of 7.7 nA puts f0 near 954 Hz
 OTA tail together, which moves f0 without moving Q. A second DAC (qdac) sets the damping OTA's tail as a ratio of
 the same current, which moves Q without moving f0. A PMOS source follower buffers the band-pass node.
 
-Every figure below names its run. "Extracted" figures simulate the drawn core from its layout (Magic's extraction
-with wiring capacitance) and the other blocks from their schematics with estimated wire loads. "Schematic" figures
-come from the same benches with every block, the core included, simulated from its schematic and 150 fF of
-estimated wiring on bp and lp. "Model" figures come from the Python model in model/ with its parameters taken from
-block simulations at the same corner.
+Every figure below names its run. "Extracted" figures simulate every block (bpf_core, fdac, qdac, bias_tree and
+sf_buf) from its drawn layout, Magic's extraction with wiring capacitance, and only the routes between blocks
+from the estimate in cells/wire_loads.spice. "Schematic" figures come from the same benches with every block
+simulated from its schematic and no wiring inside any block. "Model" figures come from the Python model in
+model/ with its parameters taken from block simulations at the same corner.
 
 ## Pins
 
@@ -48,15 +48,15 @@ Typical is tt, 1.80 V, 37 C, at the trimmed code and Q code 2 unless a row says 
 
 | Figure | Extracted, typical | Run |
 |---|---|---|
-| Centre frequency at code 16, untrimmed | 962.1 Hz | `signoff sim signoff/channel.toml trim --corner typical` |
-| Centre frequency after trim (code 16) | 962.1 Hz | same |
-| Q at Q codes 0, 1, 2, 3 | 1.079, 1.589, 2.117, 3.224 | `signoff sim signoff/channel.toml q --corner typical` |
-| Gain from the source to out at f0, Q code 2 | 2.075 | `signoff sim signoff/channel.toml noise --corner typical` |
-| Input-referred noise, 600 to 1520 Hz | 162.8 uVrms | same |
-| THD at 50 mVpp, Q code 0 | 0.178 % | `signoff sim signoff/channel.toml thd --corner typical` |
-| Supply current and power | 63.9 nA, 114.9 nW | `signoff sim signoff/channel.toml power --corner typical` |
-| Settling after power-up | 1.22 ms | `signoff sim signoff/channel.toml startup --corner typical` |
-| Core area | 183.3 x 122.3 um (22,413 um2) | `make layout` |
+| Centre frequency at code 16, untrimmed | 961.6 Hz | `signoff sim signoff/channel.toml trim --corner typical` |
+| Centre frequency after trim (code 16) | 961.6 Hz | same |
+| Q at Q codes 0, 1, 2, 3 | 1.075, 1.584, 2.109, 3.211 | `signoff sim signoff/channel.toml q --corner typical` |
+| Gain from the source to out at f0, Q code 2 | 2.066 | `signoff sim signoff/channel.toml noise --corner typical` |
+| Input-referred noise, 600 to 1520 Hz | 162.9 uVrms | same |
+| THD at 50 mVpp, Q code 0 | 0.179 % | `signoff sim signoff/channel.toml thd --corner typical` |
+| Supply current and power | 63.9 nA, 115.0 nW | `signoff sim signoff/channel.toml power --corner typical` |
+| Settling after power-up | 1.29 ms | `signoff sim signoff/channel.toml startup --corner typical` |
+| Area of the five drawn blocks | 130,672 um2 (table under Layout) | `make layout` |
 
 ## Power by block
 
@@ -67,15 +67,15 @@ The earlier column is the same split of the circuit before the power cuts, at it
 | Block | Earlier, nA | Now, nA | What carries it now |
 |---|---|---|---|
 | bpf_core (four OTAs) | 61.8 | 41.6 | each OTA draws twice its fold-sink current, and the sinks run at 0.76 of the tail; OTA3's sinks follow its own tail through vbnq |
-| qdac | 5.8 | 5.4 | the tail copy and the vtailq diode at 0.40 of a tail, the vbnq copy at 0.20 of OTA3's tail |
+| qdac | 5.8 | 5.5 | the tail copy and the vtailq diode at 0.40 of a tail, the vbnq copy at 0.20 of OTA3's tail |
 | iref | 5.0 | 5.0 | the reference, which twelve channels will share |
 | fdac | 13.0 | 4.5 | fine diode near 1 nA and its copy at 0.40 of it, the vtail diode and the vbn copy at 0.20 of a tail |
 | sf_buf | 8.0 | 4.0 | the follower's current source |
 | bias_tree | 9.6 | 3.3 | the buffer, vcasn and vcasp legs near 1 nA each |
-| Total | 103.3 (185.9 nW) | 63.9 (114.9 nW) | |
+| Total | 103.3 (185.9 nW) | 63.9 (115.0 nW) | |
 
-At its own supply and trimmed code the channel draws 90.4 nW (slow_cold_caplow) to 119.4 nW
-(fast_hot_lowvdd_caphigh), so the 150 nW of the stretch holds at every corner. The OTA currents follow the trimmed
+At its own supply and trimmed code the channel draws 89.6 nW (slow_cold_caplow) to 118.6 nW
+(fast_hot), so the 150 nW of the stretch holds at every corner. The OTA currents follow the trimmed
 code, which is highest where f0 reads lowest before trim. At the crossings the highest is 142.6 nW at sf, 70 C,
 1.98 V (doc/crossings.md).
 
@@ -93,14 +93,14 @@ which the channel will run, because f0 moves with both.
 3. Run `python3 -m model.trim F16_HZ` with that reading. It prints the code.
 4. Set the code pins to it and keep them there.
 
-For example, the extracted channel at slow_cold reads 913.65 Hz at code 16. The table's ratio is 1.02757 at code
-17, 1.05428 at code 18 and 1.08170 at code 19, which would give 938.8, 963.2 and 988.3 Hz, so the trim picks code
-18. The channel then measures 961.32 Hz. At typical the reading is 962.05 Hz and the trim keeps code 16.
+For example, the extracted channel at slow_cold reads 903.99 Hz at code 16. The table's ratio is 1.02790 at code
+17, 1.05495 at code 18 and 1.08269 at code 19, which would give 929.2, 953.7 and 978.7 Hz, so the trim picks code
+18. The channel then measures 952.16 Hz. At typical the reading is 961.58 Hz and the trim keeps code 16.
 
-The table trims readings from 648.5 to 1456.0 Hz, where an end code still lands within half a step of 954 Hz.
+The table trims readings from 650.4 to 1462.4 Hz, where an end code still lands within half a step of 954 Hz.
 The trim refuses a reading outside that range with an error that names the reading and the range. Such a reading
-means a wrong code, a wrong part or a broken channel. Over the five corners the reading lies between 804.6 Hz
-(fast_hot_lowvdd_caphigh) and 1145.6 Hz (slow_cold_caplow), and over 200 mismatch samples at typical between
+means a wrong code, a wrong part or a broken channel. Over the five corners the reading lies between 805.4 Hz
+(fast_hot_lowvdd_caphigh) and 1133.4 Hz (slow_cold_caplow), and over 200 mismatch samples at typical between
 876.7 and 1048.1 Hz (doc/records.md).
 
 ## Specification
@@ -114,34 +114,38 @@ typical, and the Q mismatch rows at slow_cold too. The extracted figures are fro
 
 | Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst (where) | Bench |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 915.84 to 992.16 Hz | 944.8 Hz | 962.1 Hz | 952.5 Hz (fast_hot), 967.0 Hz (fast_hot_lowvdd_caphigh) | trim |
-| Same, across the mismatch run | 915.84 to 992.16 Hz | 939.8 to 967.6 Hz | 938.2 to 965.6 Hz | (typical only) | trim |
-| Untrimmed f0 at code 0 | at most 870 Hz | 677.9 Hz | 639.0 Hz | 765.8 Hz (slow_cold_caplow) | reach |
-| Untrimmed f0 at code 31 | at least 1050 Hz | 1483.8 Hz | 1399.2 Hz | 1186.0 Hz (fast_hot_lowvdd_caphigh) | reach |
-| Largest step between adjacent codes | at most 5 % | 3.39 % | 3.39 % | 3.88 % (slow_cold), 4.18 % across mismatch | dac |
-| Smallest step between adjacent codes | at least 0 % | 2.51 % | 2.51 % | 2.16 % (fast_hot), 2.48 % across mismatch | dac |
-| Q at Q code 0, trimmed | at most 1.2 | 1.074 | 1.079 | 1.082 (slow_cold_caplow) | q |
-| Q at Q code 3, trimmed | at least 2.8 | 3.201 | 3.224 | 3.104 (slow_cold) | q |
-| Q at Q code 0, 20 samples at typical and slow_cold | at most 1.2 | 1.033 to 1.116 | 1.041 to 1.129 | 1.130 (slow_cold, sample 4) | q |
-| Q at Q code 3, 20 samples at typical and slow_cold | at least 2.8 | 3.075 to 3.325 | 3.099 to 3.436 | 2.982 (slow_cold, sample 7) | q |
-| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 166.8 uVrms | 162.8 uVrms | 176.0 uVrms (fast_hot) | noise |
-| THD at 50 mVpp, Q code 0 | at most 1 % | 0.167 % | 0.178 % | 0.198 % (fast_hot) | thd |
-| Power, trimmed, Q code 2 | at most 350 nW | 108.1 nW | 114.9 nW | (typical only) | power |
-| Power, stretch goal | at most 150 nW | 108.1 nW, met | 114.9 nW, met | (typical only) | power |
-| Power at every corner, its own supply and trimmed code | at most 150 nW | 108.1 nW | 114.9 nW | 119.4 nW (fast_hot_lowvdd_caphigh) | power |
-| Model f0 against the transistors, worst of eight codes | at most 3 % | 0.79 % | 0.82 % | 0.95 % (slow_cold_caplow, code 7) | model |
+| Centre frequency after trim | 915.84 to 992.16 Hz | 943.8 Hz | 961.6 Hz | 948.7 Hz (fast_hot), 961.6 Hz (typical) | trim |
+| Same, across the mismatch run | 915.84 to 992.16 Hz | 941.5 to 972.7 Hz | 942.0 to 969.3 Hz | (typical only) | trim |
+| Untrimmed f0 at code 0 | at most 870 Hz | 674.8 Hz | 636.1 Hz | 755.6 Hz (slow_cold_caplow) | reach |
+| Untrimmed f0 at code 31 | at least 1050 Hz | 1478.7 Hz | 1394.1 Hz | 1171.4 Hz (fast_hot_lowvdd_caphigh) | reach |
+| Largest step between adjacent codes | at most 5 % | 3.39 % | 3.39 % | 3.63 % (slow_cold), 4.09 % across mismatch | dac |
+| Smallest step between adjacent codes | at least 0 % | 2.54 % | 2.54 % | 2.46 % (fast_hot_lowvdd_caphigh), 2.01 % across mismatch | dac |
+| Q at Q code 0, trimmed | at most 1.2 | 1.069 | 1.075 | 1.080 (slow_cold_caplow) | q |
+| Q at Q code 3, trimmed | at least 2.8 | 3.185 | 3.211 | 3.099 (slow_cold) | q |
+| Q at Q code 0, 20 samples at typical and slow_cold | at most 1.2 | 1.022 to 1.110 | 1.053 to 1.109 | 1.110 (slow_cold, sample 1) | q |
+| Q at Q code 3, 20 samples at typical and slow_cold | at least 2.8 | 3.029 to 3.320 | 3.152 to 3.359 | 3.035 (slow_cold, sample 12) | q |
+| Input-referred noise, 600 to 1520 Hz, Q code 2 | at most 300 uVrms | 167.1 uVrms | 162.9 uVrms | 176.4 uVrms (fast_hot) | noise |
+| THD at 50 mVpp, Q code 0 | at most 1 % | 0.165 % | 0.179 % | 0.197 % (fast_hot) | thd |
+| Power, trimmed, Q code 2 | at most 350 nW | 108.1 nW | 115.0 nW | (typical only) | power |
+| Power, stretch goal | at most 150 nW | 108.1 nW, met | 115.0 nW, met | (typical only) | power |
+| Power at every corner, its own supply and trimmed code | at most 150 nW | 108.1 nW | 115.0 nW | 118.6 nW (fast_hot) | power |
+| Model f0 against the transistors, worst of eight codes | at most 3 % | 0.79 % | 0.83 % | 0.96 % (slow_cold_caplow, code 7) | model |
 | Selectivity, tones at f0/8 and 8 f0, code 16 | at least 12 dB | 24.5 dB | 24.3 dB | 20.9 dB (fast_hot_lowvdd_caphigh) | function |
 | Phase margin, OTA3's loop and ota_bd on Cbp | at least 60 deg | 83.7 deg | 83.6 deg | 82.8 deg (fast_hot) | stability |
-| Settling after a supply ramp, Q code 3 | at most 10 ms | 1.22 ms | 1.22 ms | 1.40 ms (fast_hot) | startup |
+| Settling after a supply ramp, Q code 3 | at most 10 ms | 1.23 ms | 1.29 ms | 1.48 ms (fast_hot) | startup |
 | bp and lp after power-up | within 100 mV of vcm | 0.3 mV, -0.8 mV | 0.3 mV, -0.8 mV | -1.2 mV (lp, fast_hot_lowvdd_caphigh) | startup |
-| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | -43.1 mV (fast_hot_lowvdd_caphigh, sample 11) | startup |
-| Cbp and Clp of the core deck against the channel's | within 1 % | -0.003 %, -0.003 % | -0.006 %, -0.003 % | -0.008 % (slow_cold_caplow) | nodes |
-| Gm ratio of code 0 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -1.10 to 0.80 % | -1.10 to 0.80 % | (typical only) | dac |
-| Gm ratio of code 31 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -0.56 to 0.80 % | -0.56 to 0.80 % | (typical only) | dac |
-| Model's step across each coarse boundary | 1.5 to 4.5 % | 3.11 to 3.17 % | 3.11 to 3.17 % | 2.04 % (fast_hot), 3.54 % (slow_cold) | model |
-| Model's worst trimmed error, budget | at most 4 % | 2.75 % | 3.05 % | 3.80 % (fast_hot_lowvdd_caphigh) | model |
+| lp after power-up, 20 samples at each 70 C corner | within 100 mV of vcm | | | 31.9 mV (fast_hot, sample 5) | startup |
+| Cbp and Clp of the core deck against the channel's | within 1 % | -0.003 %, -0.003 % | -0.005 %, -0.003 % | -0.009 % (slow_cold_caplow) | nodes |
+| Gm ratio of code 0 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -1.23 to 1.21 % | -0.97 to 0.78 % | (typical only) | dac |
+| Gm ratio of code 31 to code 16 against the table, 3 sigma | -1.5 to 1.5 % | -0.71 to 0.93 % | -0.72 to 0.99 % | (typical only) | dac |
+| Model's step across each coarse boundary | 1.5 to 4.5 % | 2.38 to 3.16 % | 2.37 to 3.16 % | 2.37 % (typical), 3.33 % (fast_hot_lowvdd_caphigh) | model |
+| Model's worst trimmed error, budget | at most 4 % | 2.76 % | 3.06 % | 3.06 % (typical) | model |
 | Cbp/Clp of the extracted core alone | 0.98 to 1.02 | | 1.012 | 1.011 to 1.014 | core (signoff/core.toml) |
-| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0059 % (sf, 1.98 V) | junction (signoff/junction.toml) |
+| Largest and smallest step of the extracted fdac alone | at most 5 %, at least 0 % | | 3.39 %, 2.54 % | 3.63 % (slow_cold), 2.47 % (fast_hot) | dac (signoff/fdac.toml) |
+| OTA3's tail over the others' at Q code 3, extracted qdac alone | 0.31 to 0.345 | | 0.3273 | 0.3258 (slow_cold) to 0.3297 (fast_hot) | qratio (signoff/qdac.toml) |
+| Tail VSD and sink VDS under their cascodes, extracted bias_tree alone | at least 120 mV | | 239.5 mV, 291.2 mV | 227.1 mV, 230.8 mV (fast_hot) | bias (signoff/bias_tree.toml) |
+| DC level of out, extracted sf_buf alone | 0.9 to 1.4 V | | 1.117 V | 0.963 V (fast_hot) to 1.281 V (slow_cold) | buffer (signoff/sf_buf.toml) |
+| Input pairs' loss to well and substrate at 70 C | at most 1 % | | | 0.0061 % (sf, 1.62 V) | junction (signoff/junction.toml) |
 
 The first eight rows, the noise, THD, the first two power rows, the model, selectivity, stability and the start-up
 rows are the specification's. The Q mismatch rows, the every-corner power row, the node, ratio, boundary-step and
@@ -149,28 +153,31 @@ budget rows are the project's own, and the junction row is a design condition of
 signoff/junction.toml holds at every process at 70 C and both supply ends. The "3 sigma" rows give the mean minus
 and plus three sigma over the samples, and the limit applies to both.
 
-### Where the margins moved
+### What drawing the blocks moved
 
-The power cuts traded some margins for others. Against the circuit before them (the earlier datasheet's run of
-`signoff run signoff/channel.toml`):
+Drawing fdac, qdac, bias_tree and sf_buf changed some figures by more than 1 %. The table compares the channel
+with only bpf_core extracted (the previous run of `signoff run signoff/channel.toml`, before the four blocks were
+drawn) with the wholly extracted channel. Every other row moved by less than 1 %.
 
-| Figure | Before | Now | Why |
+| Figure | Core extracted | Every block extracted | Why |
 |---|---|---|---|
-| Noise, worst corner | 221.1 uVrms | 176.0 uVrms | the fold sinks run at a lower current, so their noise current falls |
-| THD at 50 mVpp, worst corner | 0.150 % | 0.198 % | the follower runs at 4 nA (on the previous step of the design, 8 nA in the follower gave 0.140 % at typical against 0.170 %), and a fold branch cuts off at 0.76 of the tail |
-| THD at 200 mVpp, worst corner swept | 0.50 % | 0.94 % | the same (`make thd-sweep`) |
-| Q at Q code 0, worst corner | 1.028 | 1.082 | the mirror pole fell with the branch current, and Q at code 3 was centred 3 % higher |
-| Q at Q code 3, worst corner | 2.900 | 3.104 | the same |
-| Q at Q code 3 over 20 samples at slow_cold | 2.632 (no row) | 2.982 | tails of 400 um2 and qdac copies of 160 um2 |
-| Recovery after the overload, fast_hot | 5.56 ms | 6.56 ms | the narrower linear range compresses the gain by 12.7 % in the overload against 6.9 % before (`make overload`) |
-| Settling after power-up, worst corner | 8.49 ms | 1.40 ms | the kick is held through the ramp and drives cref and qin too |
-| Phase margin, worst corner | 86.4 deg | 82.8 deg | the mirror pole fell with the branch current (not isolated by a run of its own) |
-| Model's boundary step, smallest | 2.26 % | 2.04 % | s grows with temperature at the 1 nA fine current |
-| Model's trimmed-error budget, worst corner | 3.23 % | 3.80 % | the same, because the typical table departs most from a hot part near the boundaries |
-| Model f0 error, worst | 0.33 % | 0.95 % | the model reads 0.50 to 0.95 % low at every code and corner, a near-constant factor whose cause has not been separated |
+| Untrimmed f0 at code 0, highest corner | 765.8 Hz | 755.6 Hz | the coarse legs are now equal fingers of W=2.415 and the reference seven fingers of W=2.31 |
+| Untrimmed f0 at code 31, lowest corner | 1186.0 Hz | 1171.4 Hz | the same |
+| Largest DAC step, worst corner | 3.88 % | 3.63 % | s cells widened to W=7.9 with their drawn junctions (doc/notes/fdac-coarse-finger-counts.md) |
+| Smallest DAC step, worst corner | 2.16 % | 2.46 % | the drawn junctions of the s cells no longer raise s at 70 C (doc/notes/fdac-series-stack-junctions.md) |
+| Smallest DAC step across the mismatch run | 2.48 % | 2.01 % | every cell drawn apart takes its own mismatch draw, so the 20 samples are new draws |
+| Model's smallest boundary step | 2.04 % (fast_hot) | 2.37 % (typical) | the drawn junctions, as above |
+| Model's trimmed-error budget, worst corner | 3.80 % | 3.06 % | the same |
+| Gm ratio of code 31 to code 16, 3 sigma | -0.56 to 0.80 % | -0.72 to 0.99 % | new draws, and the table written again from the extracted channel |
+| Q at Q code 3 over 20 samples at slow_cold | 2.982 | 3.035 | new draws of the split qdac cells |
+| Settling after power-up, typical and worst | 1.22, 1.40 ms | 1.29, 1.48 ms | the extracted bias_tree's wiring on its kick node (84 fF) |
+| lp after power-up over 40 hot samples, worst | -43.1 mV | 31.9 mV | new draws |
 
-The Q mismatch figures before are from `signoff sim signoff/channel.toml q --corner typical,slow_cold --samples 20`
-on the earlier circuit, with the same seeds.
+Schematic against extraction at typical (the table above): the core's own wiring moves f0 at code 16 from
+1020.1 to 961.6 Hz, so the schematic trims to code 13 and runs at a lower current, which accounts for its
+lower power (108.1 against 115.0 nW) and higher noise (167.1 against 162.9 uVrms). The qdac cascodes are
+written as the drawn fingers and the bias tree's tops are drawn whole, so those blocks' decks match their
+extraction to 0.01 % (doc/notes/qdac-cascode-fingers.md, doc/notes/bias_tree-cascode-drawn-whole.md).
 
 ## The model
 
@@ -182,17 +189,17 @@ inversion), and the core deck for Cbp and Clp. It then simulates the channel at 
 
 | Corner | Worst error, code | Boundary steps | Model f16 | Untrimmed | Wiring | After trim | Mismatch | Budget |
 |---|---|---|---|---|---|---|---|---|
-| typical | -0.82 %, code 8 | 3.11 to 3.17 % | 954.6 Hz | +0.1 % | -2.5 % | 1.55 % | 1.5 % | 3.05 % |
-| slow_cold | -0.81 %, code 7 | 3.46 to 3.54 % | 906.5 Hz | -5.0 % | -2.2 % | 1.47 % | 1.5 % | 2.97 % |
-| fast_hot | -0.78 %, code 7 | 2.04 to 2.06 % | 1013.7 Hz | +6.3 % | -2.8 % | 2.23 % | 1.5 % | 3.73 % |
-| slow_cold_caplow | -0.95 %, code 7 | 3.46 to 3.54 % | 1135.3 Hz | +19.0 % | -2.8 % | 1.54 % | 1.5 % | 3.04 % |
-| fast_hot_lowvdd_caphigh | -0.64 %, code 7 | 2.16 to 2.19 % | 799.9 Hz | -16.2 % | -2.2 % | 2.30 % | 1.5 % | 3.80 % |
+| typical | -0.83 %, code 8 | 2.37 to 3.16 % | 954.1 Hz | +0.0 % | -2.5 % | 1.56 % | 1.5 % | 3.06 % |
+| slow_cold | -0.83 %, code 7 | 2.55 to 3.32 % | 896.8 Hz | -6.0 % | -2.2 % | 1.44 % | 1.5 % | 2.94 % |
+| fast_hot | -0.77 %, code 7 | 2.50 to 3.29 % | 1019.6 Hz | +6.9 % | -2.8 % | 1.37 % | 1.5 % | 2.87 % |
+| slow_cold_caplow | -0.96 %, code 7 | 2.55 to 3.32 % | 1123.1 Hz | +17.7 % | -2.8 % | 1.49 % | 1.5 % | 2.99 % |
+| fast_hot_lowvdd_caphigh | -0.64 %, code 8 | 2.53 to 3.33 % | 800.6 Hz | -16.1 % | -2.2 % | 1.42 % | 1.5 % | 2.92 % |
 
-These are from the model bench at each corner in `signoff run signoff/channel.toml`, on the extracted core. The
-model reads 0.50 to 0.95 % low at every tested code and corner, so its error is nearly a constant factor, which a
+These are from the model bench at each corner in `signoff run signoff/channel.toml`, on the extracted channel. The
+model reads 0.64 to 0.96 % low at every tested code and corner, so its error is nearly a constant factor, which a
 trim would take out. Its predicted step across the coarse boundaries is the figure that a wrongly drawn fine leg
 moves. With the 4s leg drawn as five s cells (tests/faults/fdac_4s_leg_five_cells.patch) the smallest step falls
-to between -0.36 % (fast_hot) and 1.28 % over the five corners, and the row catches it.
+to between 0.13 % (typical) and 0.36 % over the five corners, and the row catches it.
 
 The error budget adds, at each corner, the worst error after trim over the readings that the wiring can move
 f16 to, and the ratio mismatch that the dac rows hold. The first term contains the quantisation of the code and
@@ -200,16 +207,18 @@ the departure of the corner's ratios from the table (process, supply, temperatur
 extraction moved f0 at code 16 from the schematic's estimate (core deck on both netlists), and the mismatch term
 is the 1.5 % limit of the dac ratio rows, which the dac deck's 20 samples check.
 
-The budget is largest at fast_hot_lowvdd_caphigh, 3.80 % against the 4 % limit, because the boundary steps of a
-hot part are about 1.2 points smaller than the table's. For comparison, the trimmed f0 over the five corners lies
-within -0.2 to +1.4 % of 954 Hz on the transistors, and within -1.8 to +1.4 % over 200 mismatch
+The budget is largest at typical, 3.06 % against the 4 % limit, where its trim term (1.56 %) is largest. With the
+drawn junctions of the s cells (doc/notes/fdac-series-stack-junctions.md) a hot part's boundary steps no longer
+fall below the table's, so fast_hot and fast_hot_lowvdd_caphigh, 3.73 and 3.80 % before, now give 2.87 and
+2.92 %. For comparison, the trimmed f0 over the five corners lies within -0.6 to +0.8 % of 954 Hz on the
+transistors, and within -1.8 to +1.4 % over 200 mismatch
 samples at typical (doc/records.md).
 
 The model's noise estimate is printed by the noise bench beside its .noise figure. The thermal part is
 v^2 = 0.70 (4/kb) (kT/C) (2Q + 2 + H0)/H0^2 with kb and C from the ota and core decks, and the flicker part adds
 the band-pass weighted mean of fc/f, where fc is the 1/f corner of the OTA's own input noise (ota deck, 100 Hz and
-10 kHz). At typical that gives 175.3 uVrms thermal, a corner of 135.1 Hz and 187.0 uVrms in all, against
-162.8 uVrms from .noise (`signoff sim signoff/channel.toml noise --corner typical`), so the model now reads 15 %
+10 kHz). At typical that gives 175.3 uVrms thermal, a corner of 135.1 Hz and 186.9 uVrms in all, against
+162.9 uVrms from .noise (`signoff sim signoff/channel.toml noise --corner typical`), so the model now reads 15 %
 high. The formula's gamma of 4/kb was worked out with fold sinks that carry the whole tail. They now carry 0.76 of
 it, and they give 71 % of the output noise power at f0.
 
@@ -243,22 +252,65 @@ dynamic range of more than 52 dB (70.7 mVrms at 200 mVpp against 0.163 mVrms).
 bp, lp and out after a supply ramp from 0 V at typical, Q code 3, with the vertical PNPs of the input pairs
 attached.
 
-![Drawn core](plots/layout_bpf_core.png)
+## Layout
 
-The drawn core. The four OTA slices (OTA1, OTA2, OTA4, OTA3) sit in one row over the eight MIM units, C1 C2 C1 C2
-over C2 C1 C2 C1, so that a gradient cancels in Cbp/Clp. Each slice's tail is a column of five W=4 L=20 units at
-the top of the vdd well, with n-taps on both sides.
+Each block is drawn by its own klayout.db script under layout/ and signed off on its own, and the channel
+simulates all five from their extraction. The top level bpf_channel is a schematic that joins them.
+
+| Block | Size | Area | LVS (after netgen merges parallel fingers) | Wiring extracted |
+|---|---|---|---|---|
+| bpf_core | 183.2 x 122.3 um | 22,413 um2 | 56 devices, 12 ports | 1654 fF |
+| fdac | 306.5 x 146.2 um | 44,803 um2 | 96 devices, 13 ports | 1441 fF |
+| qdac | 469.0 x 28.7 um | 13,447 um2 | 41 devices, 10 ports | 532 fF |
+| bias_tree | 244.4 x 202.5 um | 49,499 um2 | 149 devices, 8 ports | 1971 fF |
+| sf_buf | 24.2 x 21.0 um | 510 um2 | 2 devices, 5 ports | 73 fF |
+| Channel, the five blocks | | 130,672 um2 | | |
+
+The figures are from `signoff run signoff/NAME.toml` for core, fdac, qdac, bias_tree and sf_buf. A floorplan
+with bias_tree and fdac side by side over qdac, and the core and the follower under it, is about 550 by 360 um
+and needs no route between blocks longer than about 500 um. cells/wire_loads.spice holds those routes at
+0.05 fF/um, with the bias lines at 1 to 2 mm, because they carry no signal and only slow the start-up.
+
+![bpf_core](plots/layout_bpf_core.png)
+
+The four OTA slices (OTA1, OTA2, OTA4, OTA3) sit in one row over the eight MIM units, C1 C2 C1 C2 over
+C2 C1 C2 C1, so that a gradient cancels in Cbp/Clp. Each slice's tail is a column of five W=4 L=20 units at the
+top of the vdd well, with n-taps on both sides.
+
+![fdac](plots/layout_fdac.png)
+
+The coarse row along the bottom holds the 92 fingers of the four legs and the reference's seven, interleaved
+so that every leg's centroid is the row's centre, with two dummies at each end. Above it the fine array holds a
+unit cell and an s cell on each line, the unit cells on lines 1 to 9 and the s cells (4s, 2s, 4s, s, 4s, 2s,
+4s) on lines 2 to 8, so every leg is centred on line 5. The PMOS diodes and copies share the n-well on the right,
+beside the switches and inverters.
+
+![qdac](plots/layout_qdac.png)
+
+One NMOS row holds the six diode cells and the 2, 1, 2 and 1 leg cells interleaved with dummies, each cell a
+W=10 L=20 device and its cascode in four W=10 fingers on one diffusion. The PMOS copies and the vtailq diode sit
+in an n-well over the right part of the row, and the switches, inverters and the vbnq chain at its right end.
+
+![bias_tree](plots/layout_bias_tree.png)
+
+The 45 reference cells and the 9 buffer-leg and 11 vcasp-leg cells fill a 5 by 13 array inside a ring of dummy
+cells, with each leg's centroid at the array's centre. The vcasn diode and chain, the vcasp shift, the PMOS in
+their n-well and the 1.8 pF kick capacitor stand beside it.
+
+![sf_buf](plots/layout_sf_buf.png)
+
+The lvt follower sits in its own n-well tied to out, under the four W=2 L=20 source units in the vdd well.
 
 ## Special cases
 
-Start-up. With no input the channel settles within 1.22 ms of a 100 us supply ramp at typical and 1.40 ms at
-fast_hot. bp and lp then sit within 1.2 mV of vcm, and lp within 43.1 mV in 40 mismatch samples at the two 70 C
+Start-up. With no input the channel settles within 1.29 ms of a 100 us supply ramp at typical and 1.48 ms at
+fast_hot. bp and lp then sit within 1.2 mV of vcm, and lp within 31.9 mV in 40 mismatch samples at the two 70 C
 corners, where the input pairs' vertical PNPs draw the most current. The power-up kick drives the reference, the
 coarse DAC gate cref and qdac's cell gate qin above their final levels for about 0.15 ms, and the diodes bring them
 back while the filter rings down.
 
 Junction. At 70 C, with the wells moved by the largest swing of normal operation, the input pairs lose at most
-0.0059 % of their tail current to their wells and the substrate (`signoff run signoff/junction.toml`, every
+0.0061 % of their tail current to their wells and the substrate (`signoff run signoff/junction.toml`, every
 process at both supply ends). The design limit is 1 %.
 
 Overload. After 20 ms of 150 mVpp at f0 and Q code 3, bp swings about 250 mV and lp about 215 mV from vcm, and the
