@@ -46,10 +46,10 @@ then runs at its trimmed frequency code with one of four Q codes. CI judges the 
 signoff/channel.limits.toml at five corners. The four records below take too long for CI, so we run them with
 their own make targets and keep the results here.
 
-Every record simulates the extracted core. benches/records.toml includes signoff/channel.toml whole and adds only
-the benches of benches/records.py, which build their decks as the channel benches of benches/channel.py do:
-100 kOhm sources on in and vcm, 2 pF on out, and the bias tree, the DACs and the buffer from their schematics with
-the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the run folder that
+Every record simulates the channel as signoff/channel.toml does, each block from its layout where it has one.
+benches/records.toml includes signoff/channel.toml whole and adds only the benches of benches/records.py, which
+build their decks as the channel benches of benches/channel.py do: 100 kOhm sources on in and vcm, 2 pF on out,
+and the wire loads of cells/wire_loads.spice between the blocks. Each section is rewritten by its own target from the run folder that
 its `signoff sim` leaves in build/records/, so the sections may come from different runs. Row values and verdicts
 are signoff's, from the spec/values.csv and spec/table.md of that folder. The sweeps and per-sample figures are
 the benches' own files in the folder of each corner and sample.

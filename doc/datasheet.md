@@ -101,7 +101,7 @@ The table trims readings from 650.4 to 1462.4 Hz, where an end code still lands 
 The trim refuses a reading outside that range with an error that names the reading and the range. Such a reading
 means a wrong code, a wrong part or a broken channel. Over the five corners the reading lies between 805.4 Hz
 (fast_hot_lowvdd_caphigh) and 1133.4 Hz (slow_cold_caplow), and over 200 mismatch samples at typical between
-876.7 and 1048.1 Hz (doc/records.md).
+885.4 and 1052.8 Hz (doc/records.md).
 
 ## Specification
 
@@ -211,7 +211,7 @@ The budget is largest at typical, 3.06 % against the 4 % limit, where its trim t
 drawn junctions of the s cells (doc/notes/fdac-series-stack-junctions.md) a hot part's boundary steps no longer
 fall below the table's, so fast_hot and fast_hot_lowvdd_caphigh, 3.73 and 3.80 % before, now give 2.87 and
 2.92 %. For comparison, the trimmed f0 over the five corners lies within -0.6 to +0.8 % of 954 Hz on the
-transistors, and within -1.8 to +1.4 % over 200 mismatch
+transistors, and within -1.6 to +1.6 % over 200 mismatch
 samples at typical (doc/records.md).
 
 The model's noise estimate is printed by the noise bench beside its .noise figure. The thermal part is
@@ -244,7 +244,7 @@ noise power, the input pairs 22 % and the mirrors 6 %.
 ![THD against amplitude](plots/thd_vs_amplitude.png)
 
 THD at Q code 0 against input amplitude (`make thd-sweep`). It stays under 1 % up to 200 mVpp at every corner
-swept (0.94 % at fast_hot), so the 1 % point lies just beyond the sweep. With 163 uVrms of noise that gives a
+swept (0.93 % at fast_hot), so the 1 % point lies just beyond the sweep. With 163 uVrms of noise that gives a
 dynamic range of more than 52 dB (70.7 mVrms at 200 mVpp against 0.163 mVrms).
 
 ![Start-up](plots/startup.png)
@@ -314,14 +314,14 @@ Junction. At 70 C, with the wells moved by the largest swing of normal operation
 process at both supply ends). The design limit is 1 %.
 
 Overload. After 20 ms of 150 mVpp at f0 and Q code 3, bp swings about 250 mV and lp about 215 mV from vcm, and the
-channel gives its small-signal gain again 5.97 ms (typical) and 6.56 ms (fast_hot) after the input drops to
-10 mVpp, sooner than the 7.0 to 7.2 ms in which the filter rings down from a fifth-level burst (`make overload`,
+channel gives its small-signal gain again 5.98 ms (typical) and 6.58 ms (fast_hot) after the input drops to
+10 mVpp, sooner than the 7.02 to 7.24 ms in which the filter rings down from a fifth-level burst (`make overload`,
 doc/records.md).
 
-Mismatch. Over 200 samples at typical the trimmed f0 lies between 936.5 and 967.7 Hz, with a sigma of 8.3 Hz,
+Mismatch. Over 200 samples at typical the trimmed f0 lies between 939.1 and 969.3 Hz, with a sigma of 7.1 Hz,
 and signoff's row holds every sample within 915.84 to 992.16 Hz (`make mc200`, doc/records.md). Q at Q code 3
-lies between 2.982 and 3.436 over 20 samples at typical and at slow_cold (the rows above), where the same seeds
-gave 2.632 to 3.199 before the tails grew. The mirror loads now give most of what spread is left
+lies between 3.035 and 3.359 over 20 samples at typical and at slow_cold (the rows above). Before the tails grew
+to 400 um2 the same run gave 2.632 to 3.199. The mirror loads now give most of what spread is left
 (doc/notes/q-spread-across-mismatch.md).
 
 Crossings. At the crossings of the supply, temperature and process ranges (`make crossings`, doc/crossings.md)
@@ -337,7 +337,7 @@ in doc/crossings.md and doc/notes/dac-ratio-rows-at-the-crossings.md, not mended
 ## Placing twelve channels
 
 Each channel takes its bias from one 5 nA reference into iref, which its own bias tree mirrors to the DACs. The
-benches load out with 2 pF and estimate about 300 um of metal 2 to 4 on every net outside the core
-(cells/wire_loads.spice). Longer bias lines add capacitance on vtail, vbn and the cascode gates, which sets no
-figure at DC. The wiring on bp adds to Cbp, so the follower should sit next to the core. Twelve channels sharing
+benches load out with 2 pF, and cells/wire_loads.spice holds the routes between the channel's five blocks (see
+Layout). Longer bias lines add capacitance on vtail, vbn and the cascode gates, which sets no figure at DC but
+slows the start-up. The wiring on bp adds to Cbp, so the follower should sit next to the core. Twelve channels sharing
 one bias tree have not been simulated yet.

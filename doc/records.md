@@ -7,10 +7,10 @@ then runs at its trimmed frequency code with one of four Q codes. CI judges the 
 signoff/channel.limits.toml at five corners. The four records below take too long for CI, so we run them with
 their own make targets and keep the results here.
 
-Every record simulates the extracted core. benches/records.toml includes signoff/channel.toml whole and adds only
-the benches of benches/records.py, which build their decks as the channel benches of benches/channel.py do:
-100 kOhm sources on in and vcm, 2 pF on out, and the bias tree, the DACs and the buffer from their schematics with
-the wire loads of cells/wire_loads.spice. Each section is rewritten by its own target from the run folder that
+Every record simulates the channel as signoff/channel.toml does, each block from its layout where it has one.
+benches/records.toml includes signoff/channel.toml whole and adds only the benches of benches/records.py, which
+build their decks as the channel benches of benches/channel.py do: 100 kOhm sources on in and vcm, 2 pF on out,
+and the wire loads of cells/wire_loads.spice between the blocks. Each section is rewritten by its own target from the run folder that
 its `signoff sim` leaves in build/records/, so the sections may come from different runs. Row values and verdicts
 are signoff's, from the spec/values.csv and spec/table.md of that folder. The sweeps and per-sample figures are
 the benches' own files in the folder of each corner and sample.
@@ -26,9 +26,9 @@ Each mismatch sample of the kit at the typical corner is trimmed as model/trim.p
 | Make target | `make mc200` |
 | Configuration | benches/records.toml |
 | Corner | typical (tt, 1.80 V, 37 C) |
-| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
+| Netlist | bpf_core, sf_buf, qdac, bias_tree and fdac extracted from their layouts |
 | Run folder | build/records/mc200 |
-| Wall time | 7.6 min |
+| Wall time | 8.9 min |
 | Command | `signoff sim benches/records.toml trim --corner typical --samples 200 -j 2 --out build/records/mc200` |
 
 ### Results
@@ -36,45 +36,45 @@ Each mismatch sample of the kit at the typical corner is trimmed as model/trim.p
 | Figure | Value |
 |---|---|
 | Samples | 200 |
-| Nominal run (no mismatch) | f16 962.05 Hz, code 16, f0 962.05 Hz |
-| Mean of the trimmed f0 | 953.26 Hz |
-| Sigma (sample standard deviation) | 8.25 Hz |
-| Lowest | 936.45 Hz, sample 46 |
-| Highest | 967.66 Hz, sample 112 |
-| f16 before trim | 963.4 Hz mean, 31.6 Hz sigma, 876.7 to 1048.1 Hz |
-| signoff's row f0_trimmed | met on the schematic (at least 915.84, at most 992.16) |
-| signoff's row f0_trimmed_mismatch | met on the schematic (at least 915.84, at most 992.16) |
+| Nominal run (no mismatch) | f16 961.58 Hz, code 16, f0 961.58 Hz |
+| Mean of the trimmed f0 | 953.66 Hz |
+| Sigma (sample standard deviation) | 7.07 Hz |
+| Lowest | 939.07 Hz, sample 129 |
+| Highest | 969.30 Hz, sample 10 |
+| f16 before trim | 959.2 Hz mean, 32.3 Hz sigma, 885.4 to 1052.8 Hz |
+| signoff's row f0_trimmed | met (at least 915.84, at most 992.16) |
+| signoff's row f0_trimmed_mismatch | met (at least 915.84, at most 992.16) |
 
 Codes chosen by the trim:
 
 | Code | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
 |---|---|---|---|---|---|---|---|---|
-| Samples | 1 | 8 | 21 | 59 | 65 | 32 | 11 | 3 |
+| Samples | 1 | 6 | 20 | 44 | 73 | 41 | 14 | 1 |
 
 Trimmed f0 of every sample in Hz, ten samples a row:
 
 | Samples | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 | +8 | +9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 to 10 | 950.94 | 957.74 | 960.07 | 946.39 | 962.35 | 964.49 | 949.15 | 955.24 | 962.29 | 961.64 |
-| 11 to 20 | 965.54 | 938.84 | 942.90 | 957.88 | 948.88 | 964.59 | 962.29 | 965.63 | 938.23 | 958.46 |
-| 21 to 30 | 954.08 | 950.51 | 963.81 | 951.65 | 949.66 | 940.04 | 949.03 | 952.69 | 949.34 | 948.88 |
-| 31 to 40 | 950.72 | 945.50 | 956.48 | 937.73 | 952.12 | 950.77 | 951.86 | 960.50 | 938.97 | 949.65 |
-| 41 to 50 | 958.26 | 954.26 | 964.34 | 961.92 | 942.98 | 936.45 | 955.10 | 942.12 | 961.67 | 966.91 |
-| 51 to 60 | 948.68 | 960.69 | 944.82 | 949.66 | 943.99 | 948.61 | 960.48 | 947.21 | 938.78 | 948.91 |
-| 61 to 70 | 946.58 | 967.01 | 942.40 | 942.83 | 961.69 | 950.13 | 953.36 | 942.31 | 952.12 | 955.91 |
-| 71 to 80 | 946.82 | 967.19 | 957.96 | 955.59 | 945.29 | 967.32 | 952.31 | 952.18 | 949.88 | 946.20 |
-| 81 to 90 | 943.30 | 952.75 | 948.15 | 945.18 | 942.95 | 951.56 | 950.22 | 967.63 | 951.06 | 948.47 |
-| 91 to 100 | 950.12 | 952.47 | 945.88 | 960.44 | 948.99 | 957.56 | 946.30 | 947.32 | 964.81 | 954.67 |
-| 101 to 110 | 964.73 | 948.22 | 955.16 | 960.60 | 940.46 | 960.04 | 964.15 | 966.28 | 946.77 | 945.07 |
-| 111 to 120 | 944.63 | 967.66 | 959.16 | 958.63 | 959.29 | 941.15 | 946.53 | 965.54 | 959.67 | 948.73 |
-| 121 to 130 | 966.27 | 941.80 | 967.10 | 960.09 | 965.34 | 960.45 | 945.95 | 942.29 | 942.51 | 965.49 |
-| 131 to 140 | 966.02 | 955.51 | 956.70 | 949.81 | 956.60 | 946.35 | 952.57 | 962.29 | 949.00 | 944.21 |
-| 141 to 150 | 966.19 | 966.51 | 960.93 | 966.44 | 959.95 | 960.50 | 952.00 | 964.54 | 964.81 | 965.49 |
-| 151 to 160 | 946.72 | 943.98 | 950.52 | 960.54 | 951.29 | 951.14 | 963.73 | 940.46 | 954.21 | 943.26 |
-| 161 to 170 | 951.98 | 962.40 | 960.28 | 941.19 | 958.04 | 947.82 | 955.40 | 951.72 | 955.95 | 958.44 |
-| 171 to 180 | 947.69 | 951.74 | 944.89 | 947.23 | 951.60 | 942.77 | 948.90 | 958.02 | 939.82 | 939.79 |
-| 181 to 190 | 958.55 | 952.33 | 942.06 | 946.03 | 949.85 | 945.38 | 964.07 | 949.60 | 947.70 | 961.21 |
-| 191 to 200 | 960.34 | 951.17 | 952.62 | 948.39 | 963.20 | 966.49 | 937.34 | 966.26 | 948.13 | 955.15 |
+| 1 to 10 | 956.90 | 945.77 | 941.96 | 956.86 | 959.45 | 959.52 | 951.60 | 953.50 | 962.40 | 969.30 |
+| 11 to 20 | 947.74 | 949.94 | 953.76 | 955.47 | 952.94 | 948.07 | 943.49 | 948.85 | 950.06 | 952.36 |
+| 21 to 30 | 950.72 | 952.34 | 959.05 | 959.12 | 957.87 | 959.36 | 945.14 | 954.91 | 944.03 | 954.10 |
+| 31 to 40 | 953.15 | 961.22 | 951.73 | 952.63 | 953.09 | 949.16 | 951.09 | 945.57 | 962.64 | 947.01 |
+| 41 to 50 | 963.90 | 948.98 | 958.46 | 956.22 | 951.04 | 940.00 | 940.90 | 950.86 | 958.96 | 944.61 |
+| 51 to 60 | 955.39 | 951.31 | 955.47 | 946.82 | 953.63 | 961.81 | 958.64 | 965.25 | 956.01 | 964.95 |
+| 61 to 70 | 948.38 | 964.26 | 945.36 | 942.54 | 947.76 | 952.99 | 967.40 | 948.82 | 955.05 | 954.94 |
+| 71 to 80 | 946.75 | 945.82 | 951.30 | 952.15 | 962.04 | 946.77 | 949.92 | 957.18 | 952.20 | 965.90 |
+| 81 to 90 | 955.31 | 954.06 | 957.08 | 947.78 | 954.58 | 948.28 | 953.77 | 949.12 | 951.59 | 944.01 |
+| 91 to 100 | 956.00 | 962.98 | 945.65 | 967.13 | 951.99 | 959.61 | 954.29 | 957.59 | 959.43 | 942.08 |
+| 101 to 110 | 954.14 | 955.75 | 957.36 | 960.08 | 950.74 | 953.70 | 954.67 | 951.63 | 942.02 | 956.81 |
+| 111 to 120 | 949.76 | 943.25 | 965.09 | 968.86 | 942.26 | 951.08 | 952.88 | 966.41 | 947.94 | 947.90 |
+| 121 to 130 | 953.91 | 946.77 | 958.60 | 940.35 | 958.12 | 947.75 | 950.46 | 956.86 | 939.07 | 949.99 |
+| 131 to 140 | 953.85 | 950.58 | 946.63 | 961.23 | 962.30 | 955.05 | 966.07 | 944.41 | 956.94 | 947.98 |
+| 141 to 150 | 965.75 | 947.27 | 955.46 | 960.54 | 967.75 | 958.69 | 963.68 | 957.19 | 958.41 | 959.66 |
+| 151 to 160 | 961.14 | 959.69 | 959.11 | 941.90 | 956.82 | 943.92 | 949.04 | 940.23 | 951.95 | 968.12 |
+| 161 to 170 | 958.40 | 959.38 | 957.17 | 946.67 | 951.77 | 946.51 | 966.92 | 952.70 | 940.35 | 957.00 |
+| 171 to 180 | 957.19 | 963.83 | 957.55 | 948.91 | 941.13 | 946.92 | 947.05 | 957.82 | 948.78 | 949.27 |
+| 181 to 190 | 961.49 | 954.48 | 963.78 | 958.07 | 960.25 | 960.41 | 949.88 | 953.12 | 965.14 | 939.14 |
+| 191 to 200 | 947.09 | 960.35 | 958.25 | 963.39 | 958.03 | 954.36 | 959.33 | 941.49 | 942.63 | 944.00 |
 
 The same figures are written to build/records/mc200.csv.
 
@@ -89,9 +89,9 @@ The channel is trimmed and set to Q code 0, and f0 of that Q code is measured at
 | Make target | `make thd-sweep` |
 | Configuration | benches/records.toml |
 | Corners | typical (tt, 1.80 V, 37 C), slow_cold (ss, 1.62 V, 0 C, high R and high C), fast_hot (ff, 1.98 V, 70 C, low R and low C) |
-| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
+| Netlist | bpf_core, sf_buf, qdac, bias_tree and fdac extracted from their layouts |
 | Run folder | build/records/thd_sweep |
-| Wall time | 5.8 min |
+| Wall time | 8.8 min |
 | Command | `signoff sim benches/records.toml thd_sweep --corner typical,slow_cold,fast_hot -j 2 --out build/records/thd_sweep` |
 
 ### Results
@@ -99,15 +99,15 @@ The channel is trimmed and set to Q code 0, and f0 of that Q code is measured at
 |  | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Trimmed code | 16 | 18 | 13 |
-| f0 at Q code 0 (Hz) | 958.1 | 957.5 | 948.4 |
-| THD at 10 mVpp (%) | 0.0352 | 0.0289 | 0.0391 |
-| THD at 20 mVpp (%) | 0.0705 | 0.0580 | 0.0783 |
-| THD at 35 mVpp (%) | 0.1240 | 0.1021 | 0.1375 |
-| THD at 50 mVpp (%) | 0.1783 | 0.1470 | 0.1977 |
-| THD at 70 mVpp (%) | 0.2531 | 0.2089 | 0.2801 |
-| THD at 100 mVpp (%) | 0.3716 | 0.3042 | 0.4101 |
-| THD at 140 mVpp (%) | 0.5461 | 0.4476 | 0.5997 |
-| THD at 200 mVpp (%) | 0.8570 | 0.7120 | 0.9353 |
+| f0 at Q code 0 (Hz) | 957.5 | 948.4 | 944.5 |
+| THD at 10 mVpp (%) | 0.0355 | 0.0285 | 0.0389 |
+| THD at 20 mVpp (%) | 0.0709 | 0.0573 | 0.0780 |
+| THD at 35 mVpp (%) | 0.1247 | 0.1009 | 0.1370 |
+| THD at 50 mVpp (%) | 0.1794 | 0.1454 | 0.1969 |
+| THD at 70 mVpp (%) | 0.2545 | 0.2066 | 0.2790 |
+| THD at 100 mVpp (%) | 0.3738 | 0.3008 | 0.4085 |
+| THD at 140 mVpp (%) | 0.5493 | 0.4423 | 0.5972 |
+| THD at 200 mVpp (%) | 0.8617 | 0.7031 | 0.9308 |
 | Amplitude at 1 % THD | not reached up to 200 mVpp | not reached up to 200 mVpp | not reached up to 200 mVpp |
 
 THD stays below 1 % over the whole sweep at typical, slow_cold and fast_hot, so the 1 % point lies above 200 mVpp there and is not given.
@@ -127,9 +127,9 @@ The extraction renames the core's transistors, so they are classed by their term
 | Make target | `make noise-density` |
 | Configuration | benches/records.toml |
 | Corner | typical (tt, 1.80 V, 37 C) |
-| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
+| Netlist | bpf_core, sf_buf, qdac, bias_tree and fdac extracted from their layouts |
 | Run folder | build/records/noise_density |
-| Wall time | 15 s |
+| Wall time | 50 s |
 | Command | `signoff sim benches/records.toml noise_density --corner typical -j 2 --out build/records/noise_density` |
 
 ### Results
@@ -137,38 +137,38 @@ The extraction renames the core's transistors, so they are classed by their term
 | Figure | Value |
 |---|---|
 | Trimmed code | 16 |
-| f0 at Q code 2 | 962.1 Hz |
-| Gain at f0, source to out | 2.075 |
-| Input-referred density at f0 | 7205 nV/rtHz |
-| Over 600 to 1520 Hz with the gain at f0, as the noise row takes it | 162.8 uVrms |
+| f0 at Q code 2 | 961.6 Hz |
+| Gain at f0, source to out | 2.066 |
+| Input-referred density at f0 | 7207 nV/rtHz |
+| Over 600 to 1520 Hz with the gain at f0, as the noise row takes it | 162.9 uVrms |
 
 Input-referred density in nV/rtHz at points of the sweep (50 points a decade):
 
 | Frequency (Hz) | Gain | Over the gain there | Over the gain at f0 |
 |---|---|---|---|
-| 100 | 0.1048 | 57044 | 2881 |
-| 200 | 0.2151 | 25303 | 2623 |
-| 302 | 0.3424 | 16331 | 2695 |
-| 501 | 0.6725 | 10417 | 3377 |
-| 692 | 1.2022 | 8394 | 4864 |
-| 1000 | 2.0473 | 7109 | 7016 |
-| 1514 | 0.9194 | 6522 | 2890 |
-| 1995 | 0.5662 | 6468 | 1765 |
-| 3020 | 0.3057 | 6719 | 990 |
-| 5012 | 0.1453 | 7402 | 518 |
-| 10000 | 0.0451 | 9275 | 201 |
+| 100 | 0.1048 | 57026 | 2893 |
+| 200 | 0.2152 | 25292 | 2634 |
+| 302 | 0.3425 | 16322 | 2706 |
+| 501 | 0.6726 | 10413 | 3390 |
+| 692 | 1.2014 | 8393 | 4881 |
+| 1000 | 2.0381 | 7110 | 7015 |
+| 1514 | 0.9171 | 6511 | 2891 |
+| 1995 | 0.5650 | 6430 | 1759 |
+| 3020 | 0.3050 | 6601 | 975 |
+| 5012 | 0.1448 | 7155 | 502 |
+| 10000 | 0.0449 | 8890 | 193 |
 
 Share of the output noise power by device class, in %:
 
 | Class | 100 Hz | f0 (962 Hz) | 10 kHz |
 |---|---|---|---|
-| input pairs | 20.51 | 22.35 | 8.51 |
-| fold sinks | 67.66 | 70.81 | 25.94 |
-| mirrors | 3.80 | 5.60 | 2.34 |
-| tails | 0.00 | 0.00 | 0.14 |
+| input pairs | 20.52 | 22.36 | 9.27 |
+| fold sinks | 67.67 | 70.84 | 28.27 |
+| mirrors | 3.81 | 5.60 | 2.55 |
+| tails | 0.00 | 0.00 | 0.15 |
 | cascodes | 0.01 | 0.01 | 0.01 |
-| DACs and bias tree | 6.91 | 1.11 | 30.14 |
-| buffer | 1.10 | 0.12 | 32.92 |
+| DACs and bias tree | 6.90 | 1.06 | 23.85 |
+| buffer | 1.10 | 0.12 | 35.90 |
 | 100 kOhm sources | 0.00 | 0.01 | 0.00 |
 
 The DACs and bias tree are fdac, qdac and bias_tree, and the 100 kOhm sources are the bench's resistors on in and vcm.
@@ -190,9 +190,9 @@ We call the channel recovered at the end of the first window of 2 whole periods,
 | Make target | `make overload` |
 | Configuration | benches/records.toml |
 | Corners | typical (tt, 1.80 V, 37 C), fast_hot (ff, 1.98 V, 70 C, low R and low C) |
-| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |
+| Netlist | bpf_core, sf_buf, qdac, bias_tree and fdac extracted from their layouts |
 | Run folder | build/records/overload |
-| Wall time | 2.1 min |
+| Wall time | 3.2 min |
 | Command | `signoff sim benches/records.toml overload --corner typical,fast_hot -j 2 --out build/records/overload` |
 
 ### Results
@@ -200,14 +200,14 @@ We call the channel recovered at the end of the first window of 2 whole periods,
 |  | typical | fast_hot |
 |---|---|---|
 | Trimmed code | 16 | 13 |
-| f0 at Q code 3 (Hz) | 962.5 | 952.8 |
-| Drop to the small tone (ms) | 20.78 | 20.99 |
-| bp from vcm, lowest and highest (mV) | -237 to +248 | -235 to +251 |
-| lp from vcm, lowest and highest (mV) | -214 to +210 | -217 to +208 |
-| Tone at out, last 4 periods of the overload (mVpp) | 419 | 419 |
-| Tone at out, clean small-signal run (mVpp) | 31.3 | 32.0 |
-| Gain in the overload below the small-signal gain (%) | 11.0 | 12.7 |
-| Recovery after the drop | 5.97 ms | 6.56 ms |
-| Ring-down of the fifth-level burst | 7.01 ms | 7.22 ms |
+| f0 at Q code 3 (Hz) | 962.1 | 949.1 |
+| Drop to the small tone (ms) | 20.79 | 20.02 |
+| bp from vcm, lowest and highest (mV) | -236 to +247 | -235 to +250 |
+| lp from vcm, lowest and highest (mV) | -213 to +210 | -217 to +208 |
+| Tone at out, last 4 periods of the overload (mVpp) | 418 | 418 |
+| Tone at out, clean small-signal run (mVpp) | 31.2 | 31.8 |
+| Gain in the overload below the small-signal gain (%) | 10.7 | 12.2 |
+| Recovery after the drop | 5.98 ms | 6.58 ms |
+| Ring-down of the fifth-level burst | 7.02 ms | 7.24 ms |
 
 At every corner the overloaded channel is back no later than the fifth-level burst, so the overload adds nothing to the filter's own ring-down.
