@@ -94,15 +94,15 @@ corner. The settling time is the last moment at which out, bp or lp leaves a 5 m
 Open items stand in `signoff/pending`.
 
 The crossings of the supply, temperature and process ranges (sf and fs at both temperature and supply ends, ss
-hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the extracted core and recorded in
-doc/crossings.md. Its configuration adds only corners to signoff/channel.toml, so `signoff sim` judges every row
-there, the mismatch rows included. Every row of the specification is met there, and so are the Q mismatch rows
-and the every-corner power row (at most 142.6 nW, at sf, 70 C and 1.98 V). The settle time is longest at sf, 70 C
-and 1.98 V, 1.41 ms, and Q at Q code 3 is lowest at fs, 0 C and 1.98 V, 3.159 (3.031 over 20 samples). Across 20
-samples at each crossing the trimmed f0 stays within 942.3 to 977.7 Hz and the largest DAC step is 4.75 %. The
-project's two Gm-ratio rows are missed at seven and five of the ten crossings, nine in all, because they compare
-each part with the typical trim table, and at a crossing the samples' mean is that corner's own departure from it
-(doc/notes/dac-ratio-rows-at-the-crossings.md). They are listed there and not mended.
+hot at 1.62 V, ff cold at 1.98 V) are run outside CI by `make crossings` on the wholly extracted channel and
+recorded in doc/crossings.md. Its configuration adds only corners to signoff/channel.toml, so `signoff sim`
+judges every row there, the mismatch rows included. Every row of the specification is met there, and so are the
+Q mismatch rows and the every-corner power row (at most 139.7 nW, at sf, 70 C and 1.98 V). The settle time is
+longest at sf, 70 C and 1.98 V, 1.49 ms, and Q at Q code 3 is lowest at fs, 0 C and 1.98 V, 3.141 (3.075 over 20
+samples). Across 20 samples at each crossing the trimmed f0 stays within 938.6 to 975.4 Hz and the largest DAC
+step is 4.55 %. The project's two Gm-ratio rows are missed at eight of the ten crossings, by at most 0.31 points,
+because they compare each part with the typical trim table, and at a crossing the samples' mean is that corner's
+own departure from it (doc/notes/dac-ratio-rows-at-the-crossings.md). They are listed there and not mended.
 
 ## Layout
 

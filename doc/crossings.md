@@ -25,7 +25,7 @@ also run hot at the low supply, and the fast corner cold at the high supply.
 | ss_hot_low | ss | 1.62 | 70 | high |
 | ff_cold_high | ff | 1.98 | 0 | low |
 
-The configuration simulates bpf_core from the extraction of its layout, and every other cell from its schematic.
+The configuration simulates bpf_core, sf_buf, qdac, bias_tree, fdac from the extraction of its layout, and every other cell from its schematic.
 
 ## Rows
 
@@ -65,8 +65,8 @@ not mended (doc/notes/dac-ratio-rows-at-the-crossings.md).
 | dac_monotonic | dac | at least 0 | met at every crossing |
 | dac_step_max_mismatch | dac | at most 5 | met at every crossing |
 | dac_monotonic_mismatch | dac | at least 0 | met at every crossing |
-| dac_ratio_k00_mismatch | dac | at least -1.5, at most 1.5 | missed at sf_cold_low, sf_cold_high, fs_cold_high, fs_hot_low, fs_hot_high, ss_hot_low, ff_cold_high; met at 3 of 10 |
-| dac_ratio_k31_mismatch | dac | at least -1.5, at most 1.5 | missed at sf_hot_low, sf_hot_high, fs_hot_low, fs_hot_high, ss_hot_low; met at 5 of 10 |
+| dac_ratio_k00_mismatch | dac | at least -1.5, at most 1.5 | missed at sf_cold_low, sf_cold_high, fs_cold_low, fs_cold_high, ff_cold_high; met at 5 of 10 |
+| dac_ratio_k31_mismatch | dac | at least -1.5, at most 1.5 | missed at sf_cold_low, sf_cold_high, fs_cold_low, fs_cold_high, fs_hot_low, fs_hot_high, ss_hot_low, ff_cold_high; met at 2 of 10 |
 
 ## Channel benches
 
@@ -74,106 +74,106 @@ not mended (doc/notes/dac-ratio-rows-at-the-crossings.md).
 
 | Corner | f0_trimmed | f0_trimmed_mismatch | Status |
 |---|---|---|---|
-| sf_cold_low | met on the schematic, 949.52 Hz | met on the schematic, 964.597 Hz, sample 4; 20 values from 943.63 to 964.6 | met |
-| sf_cold_high | met on the schematic, 960.695 Hz | met on the schematic, 943.437 Hz, sample 12; 20 values from 943.44 to 964.12 | met |
-| sf_hot_low | met on the schematic, 954.17 Hz | met on the schematic, 971.917 Hz, sample 8; 20 values from 949.55 to 971.92 | met |
-| sf_hot_high | met on the schematic, 966.836 Hz | met on the schematic, 970.564 Hz, sample 6; 20 values from 945.74 to 970.56 | met |
-| fs_cold_low | met on the schematic, 949.116 Hz | met on the schematic, 967.139 Hz, sample 8; 20 values from 942.26 to 967.14 | met |
-| fs_cold_high | met on the schematic, 960.539 Hz | met on the schematic, 969.412 Hz, sample 11; 20 values from 943.03 to 969.41 | met |
-| fs_hot_low | met on the schematic, 953.085 Hz | met on the schematic, 977.723 Hz, sample 10; 20 values from 942.77 to 977.72 | met |
-| fs_hot_high | met on the schematic, 964.509 Hz | met on the schematic, 971.442 Hz, sample 12; 20 values from 946 to 971.44 | met |
-| ss_hot_low | met on the schematic, 966.381 Hz | met on the schematic, 975.235 Hz, sample 12; 20 values from 950.67 to 975.24 | met |
-| ff_cold_high | met on the schematic, 949.192 Hz | met on the schematic, 972.787 Hz, sample 14; 20 values from 942.61 to 972.79 | met |
+| sf_cold_low | met, 948.263 Hz | met, 941.398 Hz, sample 4; 20 values from 941.4 to 960.76 | met |
+| sf_cold_high | met, 963.901 Hz | met, 938.569 Hz, sample 9; 20 values from 938.57 to 965.7 | met |
+| sf_hot_low | met, 949.316 Hz | met, 942.331 Hz, sample 1; 20 values from 942.33 to 962.27 | met |
+| sf_hot_high | met, 943.873 Hz | met, 941.575 Hz, sample 13; 20 values from 941.58 to 964.24 | met |
+| fs_cold_low | met, 962.275 Hz | met, 975.362 Hz, sample 10; 20 values from 940.02 to 975.36 | met |
+| fs_cold_high | met, 953.95 Hz | met, 970.412 Hz, sample 11; 20 values from 947.14 to 970.41 | met |
+| fs_hot_low | met, 961.48 Hz | met, 938.901 Hz, sample 17; 20 values from 938.9 to 965.48 | met |
+| fs_hot_high | met, 953.928 Hz | met, 969.53 Hz, sample 11; 20 values from 941.82 to 969.53 | met |
+| ss_hot_low | met, 953.644 Hz | met, 966.078 Hz, sample 4; 20 values from 943.95 to 966.08 | met |
+| ff_cold_high | met, 949.296 Hz | met, 967.239 Hz, sample 4; 20 values from 945.72 to 967.24 | met |
 
 ### reach
 
 | Corner | f0_untrimmed_low | f0_untrimmed_high | Status |
 |---|---|---|---|
-| sf_cold_low | met on the schematic, 619.462 Hz | met on the schematic, 1332.58 Hz | met |
-| sf_cold_high | met on the schematic, 627.17 Hz | met on the schematic, 1350.99 Hz | met |
-| sf_hot_low | met on the schematic, 553.807 Hz | met on the schematic, 1226.92 Hz | met |
-| sf_hot_high | met on the schematic, 561.239 Hz | met on the schematic, 1243.83 Hz | met |
-| fs_cold_low | met on the schematic, 737.06 Hz | met on the schematic, 1588.35 Hz | met |
-| fs_cold_high | met on the schematic, 746.078 Hz | met on the schematic, 1607.64 Hz | met |
-| fs_hot_low | met on the schematic, 656.991 Hz | met on the schematic, 1474.36 Hz | met |
-| fs_hot_high | met on the schematic, 664.737 Hz | met on the schematic, 1491.63 Hz | met |
-| ss_hot_low | met on the schematic, 542.315 Hz | met on the schematic, 1216.1 Hz | met |
-| ff_cold_high | met on the schematic, 756.738 Hz | met on the schematic, 1625.83 Hz | met |
+| sf_cold_low | met, 614.959 Hz | met, 1328.06 Hz | met |
+| sf_cold_high | met, 625.567 Hz | met, 1351.91 Hz | met |
+| sf_hot_low | met, 551.519 Hz | met, 1212.42 Hz | met |
+| sf_hot_high | met, 561.809 Hz | met, 1234.51 Hz | met |
+| fs_cold_low | met, 727.212 Hz | met, 1566.94 Hz | met |
+| fs_cold_high | met, 739.731 Hz | met, 1592.39 Hz | met |
+| fs_hot_low | met, 651.127 Hz | met, 1445.04 Hz | met |
+| fs_hot_high | met, 662.032 Hz | met, 1467.97 Hz | met |
+| ss_hot_low | met, 537.447 Hz | met, 1192.27 Hz | met |
+| ff_cold_high | met, 754.668 Hz | met, 1625.49 Hz | met |
 
 ### q
 
 | Corner | q_low | q_high | q_low_mismatch | q_high_mismatch | Status |
 |---|---|---|---|---|---|
-| sf_cold_low | met on the schematic, 1.0801 | met on the schematic, 3.1849 | met on the schematic, 1.1391, sample 4; 20 values from 1.0404 to 1.1391 | met on the schematic, 3.0562, sample 7; 20 values from 3.0562 to 3.4158 | met |
-| sf_cold_high | met on the schematic, 1.0765 | met on the schematic, 3.1723 | met on the schematic, 1.134, sample 4; 20 values from 1.0369 to 1.134 | met on the schematic, 3.044, sample 7; 20 values from 3.044 to 3.4016 | met |
-| sf_hot_low | met on the schematic, 1.0779 | met on the schematic, 3.2227 | met on the schematic, 1.1265, sample 4; 20 values from 1.0436 to 1.1265 | met on the schematic, 3.1045, sample 7; 20 values from 3.1045 to 3.4279 | met |
-| sf_hot_high | met on the schematic, 1.0756 | met on the schematic, 3.2163 | met on the schematic, 1.1228, sample 4; 20 values from 1.0399 to 1.1228 | met on the schematic, 3.0971, sample 7; 20 values from 3.0971 to 3.4216 | met |
-| fs_cold_low | met on the schematic, 1.08 | met on the schematic, 3.1739 | met on the schematic, 1.1375, sample 4; 20 values from 1.0401 to 1.1375 | met on the schematic, 3.0446, sample 7; 20 values from 3.0446 to 3.3997 | met |
-| fs_cold_high | met on the schematic, 1.0761 | met on the schematic, 3.1592 | met on the schematic, 1.1323, sample 4; 20 values from 1.0364 to 1.1323 | met on the schematic, 3.0306, sample 7; 20 values from 3.0306 to 3.3834 | met |
-| fs_hot_low | met on the schematic, 1.0808 | met on the schematic, 3.2644 | met on the schematic, 1.1281, sample 4; 20 values from 1.0455 to 1.1281 | met on the schematic, 3.14, sample 7; 20 values from 3.14 to 3.4692 | met |
-| fs_hot_high | met on the schematic, 1.0781 | met on the schematic, 3.254 | met on the schematic, 1.1241, sample 3; 20 values from 1.0414 to 1.1241 | met on the schematic, 3.129, sample 7; 20 values from 3.129 to 3.4577 | met |
-| ss_hot_low | met on the schematic, 1.0749 | met on the schematic, 3.1892 | met on the schematic, 1.1202, sample 4; 20 values from 1.0395 to 1.1202 | met on the schematic, 3.0734, sample 7; 20 values from 3.0734 to 3.3798 | met |
-| ff_cold_high | met on the schematic, 1.0833 | met on the schematic, 3.2565 | met on the schematic, 1.1428, sample 4; 20 values from 1.0431 to 1.1428 | met on the schematic, 3.119, sample 7; 20 values from 3.119 to 3.5044 | met |
+| sf_cold_low | met, 1.0786 | met, 3.1786 | met, 1.1184, sample 1; 20 values from 1.0575 to 1.1184 | met, 3.1084, sample 12; 20 values from 3.1084 to 3.3547 | met |
+| sf_cold_high | met, 1.0733 | met, 3.1595 | met, 1.1128, sample 1; 20 values from 1.0511 to 1.1128 | met, 3.0903, sample 12; 20 values from 3.0903 to 3.3333 | met |
+| sf_hot_low | met, 1.0753 | met, 3.2127 | met, 1.1072, sample 1; 20 values from 1.0562 to 1.1072 | met, 3.1571, sample 12; 20 values from 3.1571 to 3.3477 | met |
+| sf_hot_high | met, 1.0702 | met, 3.1989 | met, 1.1034, sample 1; 20 values from 1.051 to 1.1034 | met, 3.1429, sample 12; 20 values from 3.1429 to 3.3352 | met |
+| fs_cold_low | met, 1.0783 | met, 3.1646 | met, 1.1164, sample 1; 20 values from 1.0538 to 1.1164 | met, 3.0976, sample 12; 20 values from 3.0976 to 3.3285 | met |
+| fs_cold_high | met, 1.0711 | met, 3.1412 | met, 1.1087, sample 1; 20 values from 1.0475 to 1.1087 | met, 3.0753, sample 12; 20 values from 3.0753 to 3.303 | met |
+| fs_hot_low | met, 1.0781 | met, 3.252 | met, 1.1104, sample 1; 20 values from 1.0569 to 1.1104 | met, 3.1992, sample 12; 20 values from 3.1992 to 3.3895 | met |
+| fs_hot_high | met, 1.0722 | met, 3.2336 | met, 1.1042, sample 1; 20 values from 1.0523 to 1.1042 | met, 3.1822, sample 12; 20 values from 3.1822 to 3.3696 | met |
+| ss_hot_low | met, 1.0721 | met, 3.1804 | met, 1.1033, sample 1; 20 values from 1.0513 to 1.1033 | met, 3.1313, sample 12; 20 values from 3.1313 to 3.3046 | met |
+| ff_cold_high | met, 1.0786 | met, 3.2379 | met, 1.1182, sample 16; 20 values from 1.0593 to 1.1182 | met, 3.1637, sample 12; 20 values from 3.1637 to 3.4326 | met |
 
 ### thd
 
 | Corner | thd | Status |
 |---|---|---|
-| sf_cold_low | met on the schematic, 0.1677 % | met |
-| sf_cold_high | met on the schematic, 0.1773 % | met |
-| sf_hot_low | met on the schematic, 0.1859 % | met |
-| sf_hot_high | met on the schematic, 0.1885 % | met |
-| fs_cold_low | met on the schematic, 0.1625 % | met |
-| fs_cold_high | met on the schematic, 0.1626 % | met |
-| fs_hot_low | met on the schematic, 0.1881 % | met |
-| fs_hot_high | met on the schematic, 0.188 % | met |
-| ss_hot_low | met on the schematic, 0.1813 % | met |
-| ff_cold_high | met on the schematic, 0.2004 % | met |
+| sf_cold_low | met, 0.1682 % | met |
+| sf_cold_high | met, 0.1782 % | met |
+| sf_hot_low | met, 0.1852 % | met |
+| sf_hot_high | met, 0.1794 % | met |
+| fs_cold_low | met, 0.1681 % | met |
+| fs_cold_high | met, 0.1612 % | met |
+| fs_hot_low | met, 0.194 % | met |
+| fs_hot_high | met, 0.1842 % | met |
+| ss_hot_low | met, 0.1769 % | met |
+| ff_cold_high | met, 0.2008 % | met |
 
 ### power
 
 | Corner | power | power_stretch | power_every_corner | Status |
 |---|---|---|---|---|
-| sf_cold_low | met on the schematic, 101.174 nW | met on the schematic (stretch), 101.174 nW | met on the schematic, 101.174 nW | met |
-| sf_cold_high | met on the schematic, 125.1 nW | met on the schematic (stretch), 125.1 nW | met on the schematic, 125.1 nW | met |
-| sf_hot_low | met on the schematic, 115.411 nW | met on the schematic (stretch), 115.411 nW | met on the schematic, 115.411 nW | met |
-| sf_hot_high | met on the schematic, 142.637 nW | met on the schematic (stretch), 142.637 nW | met on the schematic, 142.637 nW | met |
-| fs_cold_low | met on the schematic, 92.025 nW | met on the schematic (stretch), 92.025 nW | met on the schematic, 92.025 nW | met |
-| fs_cold_high | met on the schematic, 113.813 nW | met on the schematic (stretch), 113.813 nW | met on the schematic, 113.813 nW | met |
-| fs_hot_low | met on the schematic, 102.894 nW | met on the schematic (stretch), 102.894 nW | met on the schematic, 102.894 nW | met |
-| fs_hot_high | met on the schematic, 127.155 nW | met on the schematic (stretch), 127.155 nW | met on the schematic, 127.155 nW | met |
-| ss_hot_low | met on the schematic, 123.742 nW | met on the schematic (stretch), 123.742 nW | met on the schematic, 123.742 nW | met |
-| ff_cold_high | met on the schematic, 105.367 nW | met on the schematic (stretch), 105.367 nW | met on the schematic, 105.367 nW | met |
+| sf_cold_low | met, 101.099 nW | met (stretch), 101.099 nW | met, 101.099 nW | met |
+| sf_cold_high | met, 125.544 nW | met (stretch), 125.544 nW | met, 125.544 nW | met |
+| sf_hot_low | met, 114.924 nW | met (stretch), 114.924 nW | met, 114.924 nW | met |
+| sf_hot_high | met, 139.668 nW | met (stretch), 139.668 nW | met, 139.668 nW | met |
+| fs_cold_low | met, 93.203 nW | met (stretch), 93.203 nW | met, 93.203 nW | met |
+| fs_cold_high | met, 113.228 nW | met (stretch), 113.228 nW | met, 113.228 nW | met |
+| fs_hot_low | met, 103.768 nW | met (stretch), 103.768 nW | met, 103.768 nW | met |
+| fs_hot_high | met, 126.089 nW | met (stretch), 126.089 nW | met, 126.089 nW | met |
+| ss_hot_low | met, 122.357 nW | met (stretch), 122.357 nW | met, 122.357 nW | met |
+| ff_cold_high | met, 105.464 nW | met (stretch), 105.464 nW | met, 105.464 nW | met |
 
 ### startup
 
 | Corner | startup | startup_lp | startup_bp | startup_lp_mismatch | Status |
 |---|---|---|---|---|---|
-| sf_cold_low | met on the schematic, 1.045 ms | met on the schematic, -0.84 mV | met on the schematic, 0.35 mV | met on the schematic, -40.02 mV, sample 11; 20 values from -40.02 to 29.93 | met |
-| sf_cold_high | met on the schematic, 1.094 ms | met on the schematic, -0.58 mV | met on the schematic, 0.26 mV | met on the schematic, -39.76 mV, sample 11; 20 values from -39.76 to 30.2 | met |
-| sf_hot_low | met on the schematic, 1.366 ms | met on the schematic, -1.15 mV | met on the schematic, 0.49 mV | met on the schematic, -41.96 mV, sample 11; 20 values from -41.96 to 30.9 | met |
-| sf_hot_high | met on the schematic, 1.408 ms | met on the schematic, -0.86 mV | met on the schematic, 0.39 mV | met on the schematic, -41.66 mV, sample 11; 20 values from -41.66 to 31.17 | met |
-| fs_cold_low | met on the schematic, 1.044 ms | met on the schematic, -0.87 mV | met on the schematic, 0.37 mV | met on the schematic, -43.15 mV, sample 11; 20 values from -43.15 to 32.94 | met |
-| fs_cold_high | met on the schematic, 1.09 ms | met on the schematic, -0.58 mV | met on the schematic, 0.27 mV | met on the schematic, -42.87 mV, sample 11; 20 values from -42.87 to 33.25 | met |
-| fs_hot_low | met on the schematic, 1.373 ms | met on the schematic, -1.2 mV | met on the schematic, 0.52 mV | met on the schematic, -44.53 mV, sample 11; 20 values from -44.53 to 33.28 | met |
-| fs_hot_high | met on the schematic, 1.402 ms | met on the schematic, -0.89 mV | met on the schematic, 0.41 mV | met on the schematic, -44.23 mV, sample 11; 20 values from -44.23 to 33.6 | met |
-| ss_hot_low | met on the schematic, 1.371 ms | met on the schematic, -1.17 mV | met on the schematic, 0.5 mV | met on the schematic, -43.42 mV, sample 11; 20 values from -43.42 to 32.45 | met |
-| ff_cold_high | met on the schematic, 1.083 ms | met on the schematic, -0.59 mV | met on the schematic, 0.27 mV | met on the schematic, -41.13 mV, sample 11; 20 values from -41.13 to 31.25 | met |
+| sf_cold_low | met, 1.097 ms | met, -0.84 mV | met, 0.35 mV | met, 28.98 mV, sample 5; 20 values from -26.06 to 28.98 | met |
+| sf_cold_high | met, 1.163 ms | met, -0.58 mV | met, 0.26 mV | met, 29.21 mV, sample 5; 20 values from -25.82 to 29.21 | met |
+| sf_hot_low | met, 1.454 ms | met, -1.15 mV | met, 0.49 mV | met, 30.79 mV, sample 5; 20 values from -26.48 to 30.79 | met |
+| sf_hot_high | met, 1.49 ms | met, -0.86 mV | met, 0.39 mV | met, 31.05 mV, sample 5; 20 values from -26.18 to 31.05 | met |
+| fs_cold_low | met, 1.115 ms | met, -0.88 mV | met, 0.38 mV | met, 30.24 mV, sample 5; 20 values from -28.56 to 30.24 | met |
+| fs_cold_high | met, 1.159 ms | met, -0.59 mV | met, 0.27 mV | met, 30.5 mV, sample 5; 20 values from -28.29 to 30.5 | met |
+| fs_hot_low | met, 1.452 ms | met, -1.2 mV | met, 0.52 mV | met, 31.99 mV, sample 5; 20 values from -28.43 to 31.99 | met |
+| fs_hot_high | met, 1.484 ms | met, -0.89 mV | met, 0.41 mV | met, 32.27 mV, sample 5; 20 values from -28.13 to 32.27 | met |
+| ss_hot_low | met, 1.455 ms | met, -1.18 mV | met, 0.51 mV | met, 31.2 mV, sample 5; 20 values from -27.74 to 31.2 | met |
+| ff_cold_high | met, 1.148 ms | met, -0.59 mV | met, 0.27 mV | met, 30.11 mV, sample 5; 20 values from -26.71 to 30.11 | met |
 
 ### stability
 
 | Corner | stability | Status |
 |---|---|---|
-| sf_cold_low | met on the schematic, 83.0553 deg | met |
-| sf_cold_high | met on the schematic, 83.0861 deg | met |
-| sf_hot_low | met on the schematic, 84.0766 deg | met |
-| sf_hot_high | met on the schematic, 84.079 deg | met |
-| fs_cold_low | met on the schematic, 83.2583 deg | met |
-| fs_cold_high | met on the schematic, 83.2819 deg | met |
-| fs_hot_low | met on the schematic, 83.8221 deg | met |
-| fs_hot_high | met on the schematic, 83.8408 deg | met |
-| ss_hot_low | met on the schematic, 84.9143 deg | met |
-| ff_cold_high | met on the schematic, 81.7887 deg | met |
+| sf_cold_low | met, 83.0607 deg | met |
+| sf_cold_high | met, 83.1012 deg | met |
+| sf_hot_low | met, 84.0845 deg | met |
+| sf_hot_high | met, 84.091 deg | met |
+| fs_cold_low | met, 83.2573 deg | met |
+| fs_cold_high | met, 83.2976 deg | met |
+| fs_hot_low | met, 83.8363 deg | met |
+| fs_hot_high | met, 83.8583 deg | met |
+| ss_hot_low | met, 84.9249 deg | met |
+| ff_cold_high | met, 81.8043 deg | met |
 
 ## Block decks
 
@@ -201,88 +201,88 @@ on the corner, such as the centre frequency of the core at its fixed bench curre
 
 | Corner | vbp | vlp | flow | fhigh | f0_hz | q | cbp_pf | clp_pf | cbp_over_clp | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | 0.750037 | 0.749898 | 7.052143e+02 | 1.150213e+03 | 900.637 | 2.02391 | 4.88123 | 4.83099 | 1.0104 | working |
-| sf_cold_high | 0.749945 | 0.750191 | 7.052231e+02 | 1.150343e+03 | 900.693 | 2.02348 | 4.88097 | 4.8309 | 1.01036 | working |
-| sf_hot_low | 0.750053 | 0.749881 | 6.303343e+02 | 1.018593e+03 | 801.283 | 2.06379 | 4.88179 | 4.83042 | 1.01063 | working |
-| sf_hot_high | 0.74996 | 0.75018 | 6.303463e+02 | 1.018692e+03 | 801.329 | 2.06344 | 4.88151 | 4.83032 | 1.0106 | working |
-| fs_cold_low | 0.75002 | 0.749957 | 8.457870e+02 | 1.370885e+03 | 1076.79 | 2.05065 | 3.90223 | 3.84781 | 1.01414 | working |
-| fs_cold_high | 0.749924 | 0.750261 | 8.457884e+02 | 1.371026e+03 | 1076.85 | 2.05021 | 3.90201 | 3.84773 | 1.01411 | working |
-| fs_hot_low | 0.750039 | 0.749935 | 7.645115e+02 | 1.226700e+03 | 968.414 | 2.09528 | 3.90293 | 3.84731 | 1.01446 | working |
-| fs_hot_high | 0.749939 | 0.750254 | 7.645126e+02 | 1.226815e+03 | 968.46 | 2.09486 | 3.90269 | 3.84722 | 1.01442 | working |
-| ss_hot_low | 0.750049 | 0.749897 | 6.207607e+02 | 1.003464e+03 | 789.247 | 2.0623 | 4.8821 | 4.83015 | 1.01076 | working |
-| ff_cold_high | 0.749931 | 0.750238 | 8.630463e+02 | 1.397582e+03 | 1098.26 | 2.05461 | 3.90168 | 3.84801 | 1.01395 | working |
+| sf_cold_low | 0.750037 | 0.749898 | 7.051701e+02 | 1.150025e+03 | 900.535 | 2.02433 | 4.88376 | 4.83099 | 1.01092 | working |
+| sf_cold_high | 0.749945 | 0.750191 | 7.051790e+02 | 1.150155e+03 | 900.592 | 2.02391 | 4.88349 | 4.8309 | 1.01089 | working |
+| sf_hot_low | 0.750053 | 0.749881 | 6.302935e+02 | 1.018428e+03 | 801.192 | 2.06421 | 4.88431 | 4.83042 | 1.01116 | working |
+| sf_hot_high | 0.74996 | 0.75018 | 6.303055e+02 | 1.018527e+03 | 801.239 | 2.06387 | 4.88404 | 4.83032 | 1.01112 | working |
+| fs_cold_low | 0.75002 | 0.749957 | 8.457273e+02 | 1.370594e+03 | 1076.64 | 2.05126 | 3.90475 | 3.84781 | 1.0148 | working |
+| fs_cold_high | 0.749924 | 0.750261 | 8.457261e+02 | 1.370738e+03 | 1076.69 | 2.0508 | 3.90453 | 3.84773 | 1.01476 | working |
+| fs_hot_low | 0.750039 | 0.749935 | 7.644596e+02 | 1.226435e+03 | 968.277 | 2.09595 | 3.90545 | 3.84731 | 1.01511 | working |
+| fs_hot_high | 0.749939 | 0.750254 | 7.644585e+02 | 1.226553e+03 | 968.323 | 2.09551 | 3.90522 | 3.84722 | 1.01507 | working |
+| ss_hot_low | 0.750049 | 0.749897 | 6.207207e+02 | 1.003303e+03 | 789.158 | 2.06272 | 4.88463 | 4.83015 | 1.01128 | working |
+| ff_cold_high | 0.749931 | 0.750238 | 8.629879e+02 | 1.397278e+03 | 1098.1 | 2.05526 | 3.90421 | 3.84801 | 1.0146 | working |
 
 ### buffer
 
 | Corner | vout_dc | ibuf_na | vsd_dc_mv | gain_ac | gain | vsd_min_mv | vsd_margin_mv | Status |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold_low | 1.33672 | 3.96022 | 283.281 | 0.983055 | 0.982783 | 209.671 | 115.518 | working |
-| sf_cold_high | 1.33702 | 3.98157 | 642.982 | 0.983832 | 0.983705 | 569.275 | 475.122 | working |
-| sf_hot_low | 1.19421 | 3.97994 | 425.793 | 0.980738 | 0.980548 | 352.349 | 234.067 | working |
-| sf_hot_high | 1.19445 | 3.99509 | 785.552 | 0.981063 | 0.980892 | 712.076 | 593.794 | working |
-| fs_cold_low | 1.0443 | 3.98214 | 575.704 | 0.983005 | 0.982865 | 502.066 | 407.913 | working |
-| fs_cold_high | 1.04454 | 3.99897 | 935.457 | 0.983193 | 0.983057 | 861.803 | 767.65 | working |
-| fs_hot_low | 0.901511 | 3.99585 | 718.489 | 0.979789 | 0.979607 | 645.117 | 526.836 | working |
-| fs_hot_high | 0.901736 | 4.00937 | 1078.26 | 0.979948 | 0.979773 | 1004.88 | 886.596 | working |
-| ss_hot_low | 1.13848 | 3.98363 | 481.52 | 0.980572 | 0.980393 | 408.088 | 289.806 | working |
-| ff_cold_high | 1.10557 | 3.99483 | 874.426 | 0.983403 | 0.983263 | 800.754 | 706.601 | working |
+| sf_cold_low | 1.33672 | 3.96136 | 283.281 | 0.982914 | 0.982635 | 209.684 | 115.531 | working |
+| sf_cold_high | 1.33702 | 3.98415 | 642.982 | 0.983692 | 0.983559 | 569.288 | 475.135 | working |
+| sf_hot_low | 1.19421 | 3.98232 | 425.793 | 0.980567 | 0.980375 | 352.364 | 234.082 | working |
+| sf_hot_high | 1.19445 | 3.99891 | 785.552 | 0.980893 | 0.980721 | 712.09 | 593.808 | working |
+| fs_cold_low | 1.0443 | 3.98444 | 575.704 | 0.982855 | 0.982715 | 502.079 | 407.926 | working |
+| fs_cold_high | 1.04454 | 4.00271 | 935.457 | 0.983045 | 0.982909 | 861.815 | 767.662 | working |
+| fs_hot_low | 0.901511 | 3.9994 | 718.489 | 0.979606 | 0.979417 | 645.134 | 526.852 | working |
+| fs_hot_high | 0.901736 | 4.01436 | 1078.26 | 0.979767 | 0.979585 | 1004.89 | 886.612 | working |
+| ss_hot_low | 1.13848 | 3.98623 | 481.52 | 0.980398 | 0.980215 | 408.103 | 289.821 | working |
+| ff_cold_high | 1.10557 | 3.99833 | 874.426 | 0.983259 | 0.983117 | 800.767 | 706.614 | working |
 
 ### bias
 
 | Corner | itail_na | isink_na | isinkq_na | sink_ratio | sinkq_ratio | itailq_na | ibuf_na | ibias_na | vds_sink_mv | vsd_tail_mv | vcasp_v | vcasn_v | vbuf_v | itree_na | ileg_buf_na | ileg_casn_na | ileg_casp_na | ileg_sum_na | ibuf_ratio | ileg_casn_ratio | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | 7.7272 | 5.56114 | 2.68903 | 0.719683 | 0.713692 | 3.76778 | 3.99469 | 18.1697 | 318.792 | 221.185 | 0.400498 | 0.806336 | 0.660431 | 3.23697 | 1.00579 | 1.00398 | 1.22469 | 3.23445 | 3.97171 | 0.9982 | working |
-| sf_cold_high | 7.82341 | 5.63085 | 2.73312 | 0.719744 | 0.714134 | 3.82718 | 4.03413 | 18.3132 | 321.152 | 270.328 | 0.699272 | 0.807053 | 1.02016 | 3.25788 | 1.01078 | 1.01339 | 1.23007 | 3.25424 | 3.99112 | 1.00259 | working |
-| sf_hot_low | 7.8523 | 5.86062 | 2.85343 | 0.746358 | 0.740977 | 3.8509 | 4.02023 | 18.3817 | 216.921 | 164.473 | 0.617264 | 0.59831 | 0.807947 | 3.25987 | 1.0096 | 1.01178 | 1.23116 | 3.25255 | 3.982 | 1.00216 | working |
-| sf_hot_high | 7.95721 | 5.93137 | 2.89758 | 0.745408 | 0.740949 | 3.91064 | 4.05425 | 18.5218 | 219.226 | 211.637 | 0.917571 | 0.599076 | 1.16769 | 3.2779 | 1.01391 | 1.01976 | 1.23567 | 3.26934 | 3.99864 | 1.00577 | working |
-| fs_cold_low | 7.70388 | 6.05763 | 2.93452 | 0.786308 | 0.78147 | 3.75512 | 3.99931 | 18.131 | 368.125 | 269.518 | 0.426498 | 0.930626 | 0.739106 | 3.23618 | 1.00598 | 1.00356 | 1.22406 | 3.23361 | 3.97554 | 0.997596 | working |
-| fs_cold_high | 7.79723 | 6.13298 | 2.98211 | 0.786559 | 0.782032 | 3.81328 | 4.03855 | 18.273 | 370.536 | 318.499 | 0.725823 | 0.931341 | 1.09884 | 3.25697 | 1.01091 | 1.01298 | 1.22941 | 3.25331 | 3.99497 | 1.00205 | working |
-| fs_hot_low | 7.73006 | 6.20311 | 3.01337 | 0.802466 | 0.798263 | 3.7749 | 4.01998 | 18.198 | 266.506 | 212.566 | 0.64354 | 0.723479 | 0.887044 | 3.25581 | 1.0087 | 1.01043 | 1.22931 | 3.24844 | 3.98532 | 1.00172 | working |
-| fs_hot_high | 7.81801 | 6.27253 | 3.05645 | 0.802317 | 0.798601 | 3.82725 | 4.05388 | 18.3257 | 268.881 | 259.753 | 0.944276 | 0.724243 | 1.24678 | 3.27371 | 1.01297 | 1.0184 | 1.2338 | 3.26517 | 4.00199 | 1.00537 | working |
-| ss_hot_low | 7.82908 | 6.26878 | 3.04414 | 0.800705 | 0.795791 | 3.8253 | 4.01623 | 18.3162 | 254.71 | 196.284 | 0.607996 | 0.69684 | 0.836567 | 3.2546 | 1.00836 | 1.00985 | 1.2291 | 3.2473 | 3.98294 | 1.00148 | working |
-| ff_cold_high | 7.73323 | 5.60586 | 2.72376 | 0.724905 | 0.719931 | 3.78336 | 4.03868 | 18.2102 | 332.749 | 286.184 | 0.735382 | 0.833834 | 1.07056 | 3.25955 | 1.01126 | 1.01414 | 1.23045 | 3.25586 | 3.99369 | 1.00284 | working |
+| sf_cold_low | 7.7131 | 5.55086 | 2.68992 | 0.719666 | 0.713694 | 3.76901 | 3.99469 | 18.1591 | 318.844 | 221.264 | 0.400498 | 0.806336 | 0.660431 | 3.23697 | 1.00579 | 1.00398 | 1.22469 | 3.23445 | 3.97171 | 0.998199 | working |
+| sf_cold_high | 7.85043 | 5.65053 | 2.75409 | 0.719773 | 0.714186 | 3.85626 | 4.03412 | 18.3527 | 321.053 | 270.179 | 0.699272 | 0.807053 | 1.02016 | 3.25788 | 1.01078 | 1.01339 | 1.23007 | 3.25424 | 3.99112 | 1.00259 | working |
+| sf_hot_low | 7.86143 | 5.86751 | 2.86665 | 0.746367 | 0.741003 | 3.8686 | 4.02022 | 18.3997 | 216.874 | 164.411 | 0.617263 | 0.598309 | 0.807946 | 3.25987 | 1.0096 | 1.01178 | 1.23116 | 3.25254 | 3.982 | 1.00216 | working |
+| sf_hot_high | 8.0083 | 5.96978 | 2.93183 | 0.74545 | 0.741005 | 3.95656 | 4.05425 | 18.5907 | 218.985 | 211.319 | 0.917568 | 0.599077 | 1.16768 | 3.2779 | 1.01391 | 1.01976 | 1.23567 | 3.26934 | 3.99865 | 1.00578 | working |
+| fs_cold_low | 7.61102 | 5.98395 | 2.90595 | 0.786221 | 0.78141 | 3.71886 | 3.99931 | 18.0343 | 368.47 | 270.035 | 0.426498 | 0.930624 | 0.739106 | 3.23618 | 1.00598 | 1.00356 | 1.22406 | 3.23361 | 3.97554 | 0.997597 | working |
+| fs_cold_high | 7.74367 | 6.09048 | 2.97486 | 0.78651 | 0.782015 | 3.80409 | 4.03855 | 18.2244 | 370.725 | 318.784 | 0.725823 | 0.931339 | 1.09884 | 3.25696 | 1.01091 | 1.01298 | 1.22941 | 3.25331 | 3.99496 | 1.00205 | working |
+| fs_hot_low | 7.6815 | 6.16383 | 3.00568 | 0.802426 | 0.798252 | 3.76533 | 4.01997 | 18.1529 | 266.729 | 212.86 | 0.64354 | 0.723479 | 0.887044 | 3.25581 | 1.0087 | 1.01043 | 1.22931 | 3.24843 | 3.98532 | 1.00172 | working |
+| fs_hot_high | 7.81008 | 6.26612 | 3.07094 | 0.802312 | 0.798623 | 3.84529 | 4.05388 | 18.3302 | 268.917 | 259.801 | 0.944276 | 0.724243 | 1.24678 | 3.27372 | 1.01297 | 1.0184 | 1.2338 | 3.26517 | 4.00199 | 1.00537 | working |
+| ss_hot_low | 7.78068 | 6.22967 | 3.03584 | 0.800659 | 0.795776 | 3.81495 | 4.01622 | 18.2707 | 254.929 | 196.575 | 0.607996 | 0.696839 | 0.836567 | 3.2546 | 1.00836 | 1.00985 | 1.2291 | 3.2473 | 3.98294 | 1.00148 | working |
+| ff_cold_high | 7.75591 | 5.62247 | 2.74396 | 0.724927 | 0.719974 | 3.81118 | 4.03868 | 18.2454 | 332.665 | 286.058 | 0.735382 | 0.833834 | 1.07056 | 3.25955 | 1.01127 | 1.01414 | 1.23045 | 3.25586 | 3.99368 | 1.00284 | working |
 
 ### dac
 
 | Corner | itail_k00 | itail_k16 | itail_k31 | span | step_max_pct | step_min_pct | ratio_error_k00_pct | ratio_error_k31_pct | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | 4.9889 | 7.7272 | 11.5413 | 2.31339 | 3.77874 | 2.46227 | 0.756782 | -0.839919 | missed: dac_ratio_k00_mismatch |
-| sf_cold_high | 5.05649 | 7.82341 | 11.7008 | 2.31402 | 3.57397 | 2.47164 | 0.865918 | -0.721697 | missed: dac_ratio_k00_mismatch |
-| sf_hot_low | 5.09014 | 7.85229 | 11.8223 | 2.32259 | 2.98105 | 2.49441 | -0.25526 | 1.08611 | missed: dac_ratio_k31_mismatch |
-| sf_hot_high | 5.16154 | 7.95721 | 11.9962 | 2.32416 | 2.99478 | 2.46333 | -0.176093 | 1.2021 | missed: dac_ratio_k31_mismatch |
-| fs_cold_low | 4.95697 | 7.70388 | 11.5356 | 2.32714 | 3.85211 | 2.47743 | 0.585746 | -0.731205 | working |
-| fs_cold_high | 5.02294 | 7.79723 | 11.6901 | 2.32734 | 3.64371 | 2.48271 | 0.706655 | -0.618423 | missed: dac_ratio_k00_mismatch |
-| fs_hot_low | 4.98446 | 7.73006 | 11.7584 | 2.35902 | 3.20478 | 1.97913 | -0.726973 | 2.01857 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
-| fs_hot_high | 5.04634 | 7.81801 | 11.9063 | 2.3594 | 3.24677 | 1.81493 | -0.621148 | 2.12212 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
-| ss_hot_low | 5.05051 | 7.82908 | 11.8916 | 2.35453 | 3.1707 | 2.08035 | -0.687829 | 1.88807 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
-| ff_cold_high | 4.99724 | 7.73324 | 11.5718 | 2.31564 | 3.54567 | 2.47418 | 0.90712 | -0.736995 | missed: dac_ratio_k00_mismatch |
+| sf_cold_low | 4.95022 | 7.7131 | 11.5001 | 2.32314 | 3.74204 | 2.50286 | 0.624526 | -0.684419 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
+| sf_cold_high | 5.04319 | 7.85044 | 11.7098 | 2.3219 | 3.64671 | 2.5025 | 0.725887 | -0.412004 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
+| sf_hot_low | 5.06758 | 7.86143 | 11.672 | 2.30326 | 3.77865 | 2.38416 | -0.362316 | 0.0916047 | working |
+| sf_hot_high | 5.16487 | 8.00831 | 11.8957 | 2.3032 | 3.77693 | 2.38698 | -0.286647 | 0.129465 | working |
+| fs_cold_low | 4.88516 | 7.61101 | 11.3646 | 2.32634 | 3.59626 | 2.52277 | 0.782638 | -0.667364 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
+| fs_cold_high | 4.97555 | 7.74365 | 11.5661 | 2.32458 | 3.49913 | 2.51564 | 0.85399 | -0.674348 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
+| fs_hot_low | 4.9386 | 7.68151 | 11.51 | 2.33061 | 3.09285 | 2.2703 | -0.594551 | 0.912716 | missed: dac_ratio_k31_mismatch |
+| fs_hot_high | 5.02568 | 7.81007 | 11.7063 | 2.3293 | 3.07425 | 2.20513 | -0.497225 | 0.929255 | missed: dac_ratio_k31_mismatch |
+| ss_hot_low | 5.00361 | 7.78068 | 11.644 | 2.32713 | 3.18794 | 2.36549 | -0.571852 | 0.804062 | missed: dac_ratio_k31_mismatch |
+| ff_cold_high | 4.98326 | 7.75593 | 11.5719 | 2.32216 | 3.60926 | 2.50354 | 0.800633 | -0.688112 | missed: dac_ratio_k00_mismatch, dac_ratio_k31_mismatch |
 
 Rows, from signoff's files:
 
 | Corner | dac_step_max | dac_monotonic | dac_step_max_mismatch | dac_monotonic_mismatch | dac_ratio_k00_mismatch | dac_ratio_k31_mismatch |
 |---|---|---|---|---|---|---|
-| sf_cold_low | met on the schematic, 3.77874 % | met on the schematic, 2.46227 % | met on the schematic, 4.67412 %, sample 19; 20 values from 3.6501 to 4.6741 | met on the schematic, 2.43359 %, sample 11; 20 values from 2.4336 to 2.4719 | **missed on the schematic, 1.65923 %, 3sigma of 20 samples; 2 values from -0.38482 to 1.6592** | met on the schematic, -1.48935 %, 3sigma of 20 samples; 2 values from -1.4893 to -0.028224 |
-| sf_cold_high | met on the schematic, 3.57397 % | met on the schematic, 2.47164 % | met on the schematic, 4.46911 %, sample 19; 20 values from 3.4478 to 4.4691 | met on the schematic, 2.43942 %, sample 11; 20 values from 2.4394 to 2.4867 | **missed on the schematic, 1.76379 %, 3sigma of 20 samples; 2 values from -0.27037 to 1.7638** | met on the schematic, -1.3349 %, 3sigma of 20 samples; 2 values from -1.3349 to 0.078464 |
-| sf_hot_low | met on the schematic, 2.98105 % | met on the schematic, 2.49441 % | met on the schematic, 3.27977 %, sample 11; 20 values from 2.9623 to 3.2798 | met on the schematic, 2.02621 %, sample 3; 20 values from 2.0262 to 2.4989 | met on the schematic, -1.24029 %, 3sigma of 20 samples; 2 values from -1.2403 to 0.62138 | **missed on the schematic, 1.82546 %, 3sigma of 20 samples; 2 values from 0.21695 to 1.8255** |
-| sf_hot_high | met on the schematic, 2.99478 % | met on the schematic, 2.46333 % | met on the schematic, 3.18394 %, sample 11; 20 values from 2.9784 to 3.1839 | met on the schematic, 1.91975 %, sample 3; 20 values from 1.9198 to 2.4736 | met on the schematic, -1.15292 %, 3sigma of 20 samples; 2 values from -1.1529 to 0.69154 | **missed on the schematic, 1.92324 %, 3sigma of 20 samples; 2 values from 0.3513 to 1.9232** |
-| fs_cold_low | met on the schematic, 3.85211 % | met on the schematic, 2.47743 % | met on the schematic, 4.74781 %, sample 19; 20 values from 3.7233 to 4.7478 | met on the schematic, 2.44452 %, sample 11; 20 values from 2.4445 to 2.4907 | met on the schematic, 1.48232 %, 3sigma of 20 samples; 2 values from -0.54786 to 1.4823 | met on the schematic, -1.39605 %, 3sigma of 20 samples; 2 values from -1.396 to -0.10804 |
-| fs_cold_high | met on the schematic, 3.64371 % | met on the schematic, 2.48271 % | met on the schematic, 4.5384 %, sample 19; 20 values from 3.5139 to 4.5384 | met on the schematic, 2.45001 %, sample 11; 20 values from 2.45 to 2.4975 | **missed on the schematic, 1.60436 %, 3sigma of 20 samples; 2 values from -0.42425 to 1.6044** | met on the schematic, -1.27886 %, 3sigma of 20 samples; 2 values from -1.2789 to -0.0024131 |
-| fs_hot_low | met on the schematic, 3.20478 % | met on the schematic, 1.97913 % | met on the schematic, 3.24334 %, sample 7; 20 values from 3.1744 to 3.2433 | met on the schematic, 1.5347 %, sample 13; 20 values from 1.5347 to 2.0149 | **missed on the schematic, -1.68157 %, 3sigma of 20 samples; 2 values from -1.6816 to 0.080379** | **missed on the schematic, 2.69863 %, 3sigma of 20 samples; 2 values from 1.2765 to 2.6986** |
-| fs_hot_high | met on the schematic, 3.24677 % | met on the schematic, 1.81493 % | met on the schematic, 3.28559 %, sample 7; 20 values from 3.2166 to 3.2856 | met on the schematic, 1.37184 %, sample 13; 20 values from 1.3718 to 1.848 | **missed on the schematic, -1.56661 %, 3sigma of 20 samples; 2 values from -1.5666 to 0.17814** | **missed on the schematic, 2.78815 %, 3sigma of 20 samples; 2 values from 1.3941 to 2.7882** |
-| ss_hot_low | met on the schematic, 3.1707 % | met on the schematic, 2.08035 % | met on the schematic, 3.21211 %, sample 7; 20 values from 3.1362 to 3.2121 | met on the schematic, 1.63128 %, sample 13; 20 values from 1.6313 to 2.1076 | **missed on the schematic, -1.63589 %, 3sigma of 20 samples; 2 values from -1.6359 to 0.11984** | **missed on the schematic, 2.56948 %, 3sigma of 20 samples; 2 values from 1.1359 to 2.5695** |
-| ff_cold_high | met on the schematic, 3.54567 % | met on the schematic, 2.47418 % | met on the schematic, 4.43993 %, sample 19; 20 values from 3.4154 to 4.4399 | met on the schematic, 2.4417 %, sample 11; 20 values from 2.4417 to 2.4893 | **missed on the schematic, 1.80527 %, 3sigma of 20 samples; 2 values from -0.22895 to 1.8053** | met on the schematic, -1.40007 %, 3sigma of 20 samples; 2 values from -1.4001 to -0.11431 |
+| sf_cold_low | met, 3.74204 % | met, 2.50286 % | met, 4.54606 %, sample 19; 20 values from 3.7375 to 4.5461 | met, 2.26276 %, sample 13; 20 values from 2.2628 to 2.5048 | **missed, 1.56617 %, 3sigma of 20 samples; 2 values from -0.40348 to 1.5662** | **missed, -1.59331 %, 3sigma of 20 samples; 2 values from -1.5933 to 0.36759** |
+| sf_cold_high | met, 3.64671 % | met, 2.5025 % | met, 4.44322 %, sample 19; 20 values from 3.6433 to 4.4432 | met, 2.17195 %, sample 13; 20 values from 2.1719 to 2.5158 | **missed, 1.66003 %, 3sigma of 20 samples; 2 values from -0.29284 to 1.66** | **missed, -1.51949 %, 3sigma of 20 samples; 2 values from -1.5195 to 0.43084** |
+| sf_hot_low | met, 3.77865 % | met, 2.38416 % | met, 4.41272 %, sample 3; 20 values from 3.526 to 4.4127 | met, 2.31932 %, sample 1; 20 values from 2.3193 to 2.4158 | met, -1.21499 %, 3sigma of 20 samples; 2 values from -1.215 to 0.43691 | met, 0.948643 %, 3sigma of 20 samples; 2 values from -0.73756 to 0.94864 |
+| sf_hot_high | met, 3.77693 % | met, 2.38698 % | met, 4.41183 %, sample 3; 20 values from 3.5118 to 4.4118 | met, 2.31685 %, sample 1; 20 values from 2.3169 to 2.4209 | met, -1.14307 %, 3sigma of 20 samples; 2 values from -1.1431 to 0.52473 | met, 0.984239 %, 3sigma of 20 samples; 2 values from -0.69692 to 0.98424 |
+| fs_cold_low | met, 3.59626 % | met, 2.52277 % | met, 4.39953 %, sample 19; 20 values from 3.5953 to 4.3995 | met, 2.11831 %, sample 13; 20 values from 2.1183 to 2.5266 | **missed, 1.72813 %, 3sigma of 20 samples; 2 values from -0.2499 to 1.7281** | **missed, -1.58016 %, 3sigma of 20 samples; 2 values from -1.5802 to 0.20612** |
+| fs_cold_high | met, 3.49913 % | met, 2.51564 % | met, 4.29532 %, sample 19; 20 values from 3.5004 to 4.2953 | met, 2.02609 %, sample 13; 20 values from 2.0261 to 2.5301 | **missed, 1.80862 %, 3sigma of 20 samples; 2 values from -0.16644 to 1.8086** | **missed, -1.56676 %, 3sigma of 20 samples; 2 values from -1.5668 to 0.19226** |
+| fs_hot_low | met, 3.09285 % | met, 2.2703 % | met, 3.70876 %, sample 19; 20 values from 3.0614 to 3.7088 | met, 1.7812 %, sample 13; 20 values from 1.7812 to 2.5654 | met, -1.41743 %, 3sigma of 20 samples; 2 values from -1.4174 to 0.1487 | **missed, 1.74816 %, 3sigma of 20 samples; 2 values from 0.070214 to 1.7482** |
+| fs_hot_high | met, 3.07425 % | met, 2.20513 % | met, 3.63577 %, sample 19; 20 values from 3.0503 to 3.6358 | met, 1.71469 %, sample 13; 20 values from 1.7147 to 2.5783 | met, -1.31045 %, 3sigma of 20 samples; 2 values from -1.3105 to 0.23812 | **missed, 1.75051 %, 3sigma of 20 samples; 2 values from 0.096329 to 1.7505** |
+| ss_hot_low | met, 3.18794 % | met, 2.36549 % | met, 3.80357 %, sample 19; 20 values from 3.0924 to 3.8036 | met, 1.87891 %, sample 13; 20 values from 1.8789 to 2.5406 | met, -1.39272 %, 3sigma of 20 samples; 2 values from -1.3927 to 0.17367 | **missed, 1.6333 %, 3sigma of 20 samples; 2 values from -0.031552 to 1.6333** |
+| ff_cold_high | met, 3.60926 % | met, 2.50354 % | met, 4.40535 %, sample 19; 20 values from 3.6073 to 4.4054 | met, 2.13603 %, sample 13; 20 values from 2.136 to 2.5191 | **missed, 1.73391 %, 3sigma of 20 samples; 2 values from -0.21807 to 1.7339** | **missed, -1.59824 %, 3sigma of 20 samples; 2 values from -1.5982 to 0.18559** |
 
 ### qratio
 
 | Corner | ratio_q0 | ratio_q1 | ratio_q2 | ratio_q3 | Status |
 |---|---|---|---|---|---|
-| sf_cold_low | 0.974779 | 0.650188 | 0.487599 | 0.325181 | working |
-| sf_cold_high | 0.978101 | 0.652416 | 0.489197 | 0.326274 | working |
-| sf_hot_low | 0.976131 | 0.65324 | 0.490417 | 0.328175 | working |
-| sf_hot_high | 0.978648 | 0.654791 | 0.491458 | 0.328898 | working |
-| fs_cold_low | 0.974635 | 0.650021 | 0.487433 | 0.325045 | working |
-| fs_cold_high | 0.977928 | 0.652266 | 0.489056 | 0.326165 | working |
-| fs_hot_low | 0.975828 | 0.651167 | 0.488341 | 0.325817 | working |
-| fs_hot_high | 0.978397 | 0.652873 | 0.489543 | 0.326649 | working |
-| ss_hot_low | 0.975768 | 0.651398 | 0.488602 | 0.326123 | working |
-| ff_cold_high | 0.978226 | 0.652488 | 0.489234 | 0.326294 | working |
+| sf_cold_low | 0.976666 | 0.65153 | 0.48865 | 0.325923 | working |
+| sf_cold_high | 0.981929 | 0.65505 | 0.491216 | 0.327661 | working |
+| sf_hot_low | 0.979239 | 0.655392 | 0.492099 | 0.32933 | working |
+| sf_hot_high | 0.983616 | 0.65817 | 0.494058 | 0.330658 | working |
+| fs_cold_low | 0.976778 | 0.651538 | 0.488615 | 0.325876 | working |
+| fs_cold_high | 0.9821 | 0.655135 | 0.491251 | 0.327671 | working |
+| fs_hot_low | 0.979247 | 0.65353 | 0.490182 | 0.327084 | working |
+| fs_hot_high | 0.983752 | 0.656522 | 0.49235 | 0.32856 | working |
+| ss_hot_low | 0.978923 | 0.653585 | 0.490311 | 0.327301 | working |
+| ff_cold_high | 0.982325 | 0.655304 | 0.491391 | 0.327773 | working |

@@ -325,14 +325,15 @@ to 400 um2 the same run gave 2.632 to 3.199. The mirror loads now give most of w
 (doc/notes/q-spread-across-mismatch.md).
 
 Crossings. At the crossings of the supply, temperature and process ranges (`make crossings`, doc/crossings.md)
-every row of the specification is met, and so are the Q mismatch rows and the every-corner power row (at most
-142.6 nW, at sf, 70 C, 1.98 V). The settle time is longest at sf, 70 C, 1.98 V (1.41 ms), Q at Q code 3 lowest at
-fs, 0 C, 1.98 V (3.159, and 3.031 over its 20 samples), and across 20 samples at each crossing the trimmed f0
-stays within 942.3 to 977.7 Hz and the largest DAC step is 4.75 %. The two Gm-ratio rows, which CI holds at
-typical against the typical trim table, are missed at nine of the ten crossings, because there the mean of the
-samples is the corner's own departure from the table (as much as +2 % for code 31 at the hot crossings). That
-departure is the trim term of the model's budget, and the trimmed f0 rows above hold it. These misses are listed
-in doc/crossings.md and doc/notes/dac-ratio-rows-at-the-crossings.md, not mended.
+every row of the specification is met on the wholly extracted channel, and so are the Q mismatch rows and the
+every-corner power row (at most 139.7 nW, at sf, 70 C, 1.98 V). The settle time is longest at sf, 70 C, 1.98 V
+(1.49 ms), Q at Q code 3 lowest at fs, 0 C, 1.98 V (3.141, and 3.075 over its 20 samples), the phase margin
+lowest at ff, 0 C, 1.98 V (81.8 deg), and across 20 samples at each crossing the trimmed f0 stays within 938.6
+to 975.4 Hz and the largest DAC step is 4.55 %. The two Gm-ratio rows, which CI holds at typical against the
+typical trim table, are missed at eight of the ten crossings (worst +1.81 % for code 0 at fs, 0 C, 1.98 V),
+because there the mean of the samples is the corner's own departure from the table. That departure is the trim
+term of the model's budget, and the trimmed f0 rows above hold it. These misses are listed in doc/crossings.md
+and doc/notes/dac-ratio-rows-at-the-crossings.md, not mended.
 
 ## Placing twelve channels
 

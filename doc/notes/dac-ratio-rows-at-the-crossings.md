@@ -27,3 +27,13 @@ None in the circuit. The two rows are judged with samples at typical in CI, wher
 +0.12 %, and now also hold the low side (min -1.5 %), which a lone max left open. That tighter side adds the misses
 of code 0 at the hot fs and ss crossings. The misses at the crossings are listed in doc/crossings.md and in the
 datasheet.
+
+## With every block drawn
+
+On the wholly extracted channel, with the coarse legs as equal fingers and the s cells at W=7.9 with their drawn
+junctions, the rows are missed at eight of the ten crossings (`make crossings`, doc/crossings.md): code 0 at the
+five cold crossings, worst +1.81 % at fs, 0 C, 1.98 V, and code 31 at all but the two sf hot crossings, worst
++1.75 % at fs, 70 C, 1.62 V and -1.60 % at sf, 0 C, 1.62 V. The hot departure of code 31 is smaller than before
+(its nominal ratio error at fs, 70 C, 1.98 V fell from +2.09 to +0.93 %), because the s cells no longer leak at
+70 C, but the cold corners now read code 31 low by about 0.7 %. The cause and the answer stay as above. Every
+trimmed-f0 row is met at every crossing, within 938.6 to 975.4 Hz over the samples.
