@@ -4,9 +4,8 @@ import sys
 
 import klayout.db as db
 
-import primitives
-from primitives import (LI, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, box, label, layout, mcon, mim, mos, start,
-                        strap, tap, via1, via2, via3, write)
+from primitives import (LI, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, box, drawing_into, label, layout, mcon, mim,
+                        mos, start, strap, tap, via1, via2, via3, write)
 
 top = start("bias_tree")
 
@@ -14,12 +13,9 @@ top = start("bias_tree")
 def turned(w, l, kind):
     """mos() turned a quarter: W along x, drain row at y = 0.15 and source row at y = l + 0.43 once placed,
     gate contact at the right end (x = w + 0.345, y = l/2 + 0.29).
-    mos() draws into primitives.top, so the device goes into a cell of its own for a while. The top cell is
-    flattened before it is written."""
-    cell = layout.create_cell(f"turned_{kind}_{w}_{l}")
-    primitives.top = cell
-    mos(0, 0, w, l, kind)
-    primitives.top = top
+    The device is drawn into a cell of its own, and the top cell is flattened before it is written."""
+    with drawing_into(layout.create_cell(f"turned_{kind}_{w}_{l}")) as cell:
+        mos(0, 0, w, l, kind)
     return cell
 
 

@@ -2,8 +2,8 @@
 
 import sys
 
-from primitives import (GRID, MET1, MET2, MET3, MET4, NWELL, box, label, mim, mos, mcon, start, strap, tap, via1,
-                        via2, via3, write)
+from primitives import (GRID, MET1, MET2, MET3, MET4, NWELL, Tracks, box, label, mim, mos, mcon, start, strap, tap,
+                        via1, via2, via3, write)
 
 start("bpf_core")
 
@@ -35,30 +35,12 @@ CHANNELS = ((Y_C, ("vcasn", "vbn", "vbnq", "foldp", "foldn", "mirror_c", "out"))
 SHARED = ("vcasn", "vbn", "vbnq", "in", "vcm", "bp", "lp", "vdd", "vcasp", "vtail", "vtailq")
 
 # each track is drawn at the end, across every via placed on it
-tracks = {}
+tracks = Tracks()
 for base, names in CHANNELS:
     for n, shared in enumerate(names):
         if shared in SHARED:
             tracks[shared] = (base + n * PITCH, [])
-
-
-def drop(x, from_y, track, width=0.23):
-    """Met1 strap from a device terminal to a met2 track, with its via."""
-    y = tracks[track][0]
-    strap(MET1, x, from_y, x, y, width)
-    via1(x, y)
-    tracks[track][1].append(x)
-
-
-def land(x, track):
-    """Via2 from a met3 riser onto a met2 track."""
-    via2(x, tracks[track][0])
-    tracks[track][1].append(x)
-
-
-def draw_tracks():
-    for y, xs in tracks.values():
-        strap(MET2, min(xs) - 0.3, y, max(xs) + 0.3, y)
+drop, land, draw_tracks = tracks.drop, tracks.land, tracks.draw
 
 
 def ota(x0, name, inp, inn, out, tail, sink):

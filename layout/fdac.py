@@ -2,101 +2,15 @@
 
 import sys
 
-from primitives import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, box, cuts, fit, label,
-                        start, strap, tap, via1, via2, write)
+from primitives import (DIFF, GAP, LI, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, box, contact_row, label,
+                        poly_contact, start, strap, strip, tap, via1, via2, write)
 
 start("fdac")
 
-GAP = 0.3        # diffusion between two gates of one strip
 PITCH = 0.8      # met2 and met3 tracks
 
 
-# local primitives: contacts, gates in series on one strip, vias
-
-def contact_column(x, y1, y2):
-    """Contacts up a diffusion region from y1 to y2 whose licon column starts at x; returns the met1 x."""
-    count, offset = fit(y2 - y1, 0.17, 0.34, 0.04)
-    cuts(LICON, x, y1 + offset, 0.17, count, 0.34, True)
-    li_bottom, li_top = y1 + offset - 0.08, y2 - offset + 0.08
-    box(LI, x, li_bottom, x + 0.17, li_top)
-    count, offset = fit(li_top - li_bottom, 0.17, 0.36, 0)
-    cuts(MCON, x, li_bottom + offset, 0.17, count, 0.36, True)
-    box(MET1, x - 0.03, li_bottom + offset - 0.06, x + 0.2, li_top - offset + 0.06)
-    return x + 0.085
-
-
-def contact_row(x1, x2, y):
-    """Contacts along a diffusion region from x1 to x2 whose licon row starts at y; returns the met1 y."""
-    count, offset = fit(x2 - x1, 0.17, 0.34, 0.04)
-    cuts(LICON, x1 + offset, y, 0.17, count, 0.34, False)
-    li_left, li_right = x1 + offset - 0.08, x2 - offset + 0.08
-    box(LI, li_left, y, li_right, y + 0.17)
-    count, offset = fit(li_right - li_left, 0.17, 0.36, 0)
-    cuts(MCON, li_left + offset, y, 0.17, count, 0.36, False)
-    box(MET1, li_left + offset - 0.06, y - 0.03, li_right - offset + 0.06, y + 0.2)
-    return y + 0.085
-
-
-def poly_contact(x1, y1, x2, y2):
-    """Licons on a poly pad from (x1, y1) to (x2, y2) with npc, li, mcons and met1 over them."""
-    box(POLY, x1, y1, x2, y2)
-    vertical = y2 - y1 > x2 - x1
-    if vertical:
-        count, offset = fit(y2 - y1, 0.17, 0.34, 0.08)
-        x = round((x1 + x2 - 0.17) / 2, 3)
-        cuts(LICON, x, y1 + offset, 0.17, count, 0.34, True)
-        box(NPC, x - 0.1, y1 + offset - 0.1, x + 0.27, y2 - offset + 0.1)
-        box(LI, x, y1 + offset - 0.08, x + 0.17, y2 - offset + 0.08)
-        count, inner = fit(y2 - y1 - 2 * offset, 0.17, 0.36, 0)
-        cuts(MCON, x, y1 + offset + inner, 0.17, count, 0.36, True)
-        box(MET1, x - 0.03, y1 + offset + inner - 0.06, x + 0.2, y2 - offset - inner + 0.06)
-        return x + 0.085
-    count, offset = fit(x2 - x1, 0.17, 0.34, 0.08)
-    y = round((y1 + y2 - 0.17) / 2, 3)
-    cuts(LICON, x1 + offset, y, 0.17, count, 0.34, False)
-    box(NPC, x1 + offset - 0.1, y - 0.1, x2 - offset + 0.1, y + 0.27)
-    box(LI, x1 + offset - 0.08, y, x2 - offset + 0.08, y + 0.17)
-    count, inner = fit(x2 - x1 - 2 * offset, 0.17, 0.36, 0)
-    cuts(MCON, x1 + offset + inner, y, 0.17, count, 0.36, False)
-    box(MET1, x1 + offset + inner - 0.06, y - 0.03, x2 - offset - inner + 0.06, y + 0.2)
-    return y + 0.085
-
-
-def strip(x, y, w, lengths, kind, contacted=(), joined=False):
-    """Gates in series along one diffusion from x, W = w up from y, each gate's poly contact above it.
-    Both ends and the inner regions listed in contacted get contact columns; joined ties every gate
-    into one poly bar under one met1 strap. Returns the met1 x of every region (None where bare), the
-    middle x of every gate, and the met1 y of the gate contacts."""
-    gates, at = [], x
-    for length in lengths:
-        gates.append(at)
-        at += length + GAP
-    end = at - GAP
-    box(DIFF, x - 0.29, y, end + 0.29, y + w)
-    box(PSDM if kind == "p" else NSDM, x - 0.415, y - 0.125, end + 0.415, y + w + 0.125)
-
-    head = y + w + 0.26
-    for start_x, length in zip(gates, lengths):
-        box(POLY, start_x, y - 0.13, start_x + length, head + 0.25)
-    if joined:
-        poly_contact(x, y + w + 0.18, end, head + 0.25)
-        strap(MET1, x - 0.2, head + 0.085, end + 0.2, head + 0.085, 0.29)
-    else:
-        for start_x, length in zip(gates, lengths):
-            count, offset = fit(length, 0.17, 0.34, 0.08)
-            cuts(LICON, start_x + offset, head, 0.17, count, 0.34, False)
-            box(NPC, start_x + offset - 0.1, head - 0.1, start_x + length - offset + 0.1, head + 0.27)
-            box(LI, start_x + offset - 0.08, head, start_x + length - offset + 0.08, head + 0.17)
-            middle = start_x + length / 2
-            box(MCON, middle - 0.085, head, middle + 0.085, head + 0.17)
-            box(MET1, middle - 0.145, head + 0.085 - 0.145, middle + 0.145, head + 0.085 + 0.145)
-
-    regions = [contact_column(x - 0.225, y, y + w)]
-    for index, (start_x, length) in enumerate(zip(gates[:-1], lengths[:-1]), start=1):
-        regions.append(contact_column(start_x + length + 0.065, y, y + w) if index in contacted else None)
-    regions.append(contact_column(end + 0.055, y, y + w))
-    return regions, [g + length / 2 for g, length in zip(gates, lengths)], head + 0.085
-
+# local primitives: vias
 
 def to_met3(x, y):
     """Via1 from met1 at (x, y), and a via2 beside it on to met3; returns the met3 x."""

@@ -1,5 +1,7 @@
 """Drawing primitives for the layout scripts: SKY130 layers, devices, taps, vias, straps and labels."""
 
+from contextlib import contextmanager
+
 import klayout.db as db
 
 layout = db.Layout()
@@ -99,37 +101,115 @@ def strap(layer, x1, y1, x2, y2, width=None):
 
 # devices
 
-def mos(x, y, w, l, kind, gate="top"):
-    """Gate from x to x + l across diffusion y to y + w, its contact row above it (gate="top") or below it.
-    Source and drain are met1 strips up the left and right ends of the diffusion.
-    Returns the strap x of source, drain and gate, and the y of the gate contact."""
-    implant = PSDM if kind == "p" else NSDM
-    box(DIFF, x - 0.29, y, x + l + 0.29, y + w)
-    box(implant, x - 0.415, y - 0.125, x + l + 0.415, y + w + 0.125)
+GAP = 0.3    # diffusion between two gates of one strip
+
+
+@contextmanager
+def drawing_into(cell):
+    """Draw into another cell for a while, such as a device that is placed turned."""
+    global top
+    saved, top = top, cell
+    try:
+        yield cell
+    finally:
+        top = saved
+
+
+def contact_column(x, y1, y2):
+    """Contacts up a diffusion region from y1 to y2 whose licon column starts at x; returns the met1 x."""
+    count, offset = fit(y2 - y1, 0.17, 0.34, 0.04)
+    cuts(LICON, x, y1 + offset, 0.17, count, 0.34, True)
+    li_bottom, li_top = y1 + offset - 0.08, y2 - offset + 0.08
+    box(LI, x, li_bottom, x + 0.17, li_top)
+    count, offset = fit(li_top - li_bottom, 0.17, 0.36, 0)
+    cuts(MCON, x, li_bottom + offset, 0.17, count, 0.36, True)
+    box(MET1, x - 0.03, li_bottom + offset - 0.06, x + 0.2, li_top - offset + 0.06)
+    return x + 0.085
+
+
+def contact_row(x1, x2, y):
+    """Contacts along a diffusion region from x1 to x2 whose licon row starts at y; returns the met1 y."""
+    count, offset = fit(x2 - x1, 0.17, 0.34, 0.04)
+    cuts(LICON, x1 + offset, y, 0.17, count, 0.34, False)
+    li_left, li_right = x1 + offset - 0.08, x2 - offset + 0.08
+    box(LI, li_left, y, li_right, y + 0.17)
+    count, offset = fit(li_right - li_left, 0.17, 0.36, 0)
+    cuts(MCON, li_left + offset, y, 0.17, count, 0.36, False)
+    box(MET1, li_left + offset - 0.06, y - 0.03, li_right - offset + 0.06, y + 0.2)
+    return y + 0.085
+
+
+def poly_contact(x1, y1, x2, y2):
+    """Licons on a poly pad from (x1, y1) to (x2, y2) with npc, li, mcons and met1 over them."""
+    box(POLY, x1, y1, x2, y2)
+    vertical = y2 - y1 > x2 - x1
+    if vertical:
+        count, offset = fit(y2 - y1, 0.17, 0.34, 0.08)
+        x = round((x1 + x2 - 0.17) / 2, 3)
+        cuts(LICON, x, y1 + offset, 0.17, count, 0.34, True)
+        box(NPC, x - 0.1, y1 + offset - 0.1, x + 0.27, y2 - offset + 0.1)
+        box(LI, x, y1 + offset - 0.08, x + 0.17, y2 - offset + 0.08)
+        count, inner = fit(y2 - y1 - 2 * offset, 0.17, 0.36, 0)
+        cuts(MCON, x, y1 + offset + inner, 0.17, count, 0.36, True)
+        box(MET1, x - 0.03, y1 + offset + inner - 0.06, x + 0.2, y2 - offset - inner + 0.06)
+        return x + 0.085
+    count, offset = fit(x2 - x1, 0.17, 0.34, 0.08)
+    y = round((y1 + y2 - 0.17) / 2, 3)
+    cuts(LICON, x1 + offset, y, 0.17, count, 0.34, False)
+    box(NPC, x1 + offset - 0.1, y - 0.1, x2 - offset + 0.1, y + 0.27)
+    box(LI, x1 + offset - 0.08, y, x2 - offset + 0.08, y + 0.17)
+    count, inner = fit(x2 - x1 - 2 * offset, 0.17, 0.36, 0)
+    cuts(MCON, x1 + offset + inner, y, 0.17, count, 0.36, False)
+    box(MET1, x1 + offset + inner - 0.06, y - 0.03, x2 - offset - inner + 0.06, y + 0.2)
+    return y + 0.085
+
+
+def strip(x, y, w, lengths, kind, contacted=(), joined=False, gate="top"):
+    """Gates in series along one diffusion from x, W = w up from y, each gate's poly contact above it
+    (gate="top") or below it. Both ends and the inner regions listed in contacted get contact columns;
+    joined ties every gate into one poly bar under one met1 strap. Returns the met1 x of every region
+    (None where bare), the middle x of every gate, and the met1 y of the gate contacts."""
+    gates, at = [], x
+    for length in lengths:
+        gates.append(at)
+        at += length + GAP
+    end = at - GAP
+    box(DIFF, x - 0.29, y, end + 0.29, y + w)
+    box(PSDM if kind == "p" else NSDM, x - 0.415, y - 0.125, end + 0.415, y + w + 0.125)
 
     if gate == "top":
         head = y + w + 0.26
-        box(POLY, x, y - 0.13, x + l, head + 0.25)
+        poly_low, poly_high, bar = y - 0.13, head + 0.25, (y + w + 0.18, head + 0.25)
     else:
         head = y - 0.26 - 0.17
-        box(POLY, x, head - 0.08, x + l, y + w + 0.13)
-    count, offset = fit(l, 0.17, 0.34, 0.08)
-    cuts(LICON, x + offset, head, 0.17, count, 0.34, False)
-    box(NPC, x + offset - 0.1, head - 0.1, x + l - offset + 0.1, head + 0.27)
-    box(LI, x + offset - 0.08, head, x + l - offset + 0.08, head + 0.17)
-    middle = x + l / 2
-    mcon(middle, head + 0.085)
-    box(MET1, middle - 0.145, head + 0.085 - 0.145, middle + 0.145, head + 0.085 + 0.145)
+        poly_low, poly_high, bar = head - 0.08, y + w + 0.13, (head - 0.08, y - 0.18)
+    for start_x, length in zip(gates, lengths):
+        box(POLY, start_x, poly_low, start_x + length, poly_high)
+    if joined:
+        poly_contact(x, bar[0], end, bar[1])
+        strap(MET1, x - 0.2, head + 0.085, end + 0.2, head + 0.085, 0.29)
+    else:
+        for start_x, length in zip(gates, lengths):
+            count, offset = fit(length, 0.17, 0.34, 0.08)
+            cuts(LICON, start_x + offset, head, 0.17, count, 0.34, False)
+            box(NPC, start_x + offset - 0.1, head - 0.1, start_x + length - offset + 0.1, head + 0.27)
+            box(LI, start_x + offset - 0.08, head, start_x + length - offset + 0.08, head + 0.17)
+            middle = start_x + length / 2
+            mcon(middle, head + 0.085)
+            box(MET1, middle - 0.145, head + 0.085 - 0.145, middle + 0.145, head + 0.085 + 0.145)
 
-    for side in (x - 0.225, x + l + 0.055):
-        count, offset = fit(w, 0.17, 0.34, 0.04)
-        cuts(LICON, side, y + offset, 0.17, count, 0.34, True)
-        li_bottom, li_top = y + offset - 0.08, y + w - offset + 0.08
-        box(LI, side, li_bottom, side + 0.17, li_top)
-        count, offset = fit(li_top - li_bottom, 0.17, 0.36, 0)
-        cuts(MCON, side, li_bottom + offset, 0.17, count, 0.36, True)
-        box(MET1, side - 0.03, li_bottom + offset - 0.06, side + 0.2, li_top - offset + 0.06)
-    return x - 0.14, x + l + 0.14, middle, head + 0.085
+    regions = [contact_column(x - 0.225, y, y + w)]
+    for index, (start_x, length) in enumerate(zip(gates[:-1], lengths[:-1]), start=1):
+        regions.append(contact_column(start_x + length + 0.065, y, y + w) if index in contacted else None)
+    regions.append(contact_column(end + 0.055, y, y + w))
+    return regions, [g + length / 2 for g, length in zip(gates, lengths)], head + 0.085
+
+
+def mos(x, y, w, l, kind, gate="top"):
+    """One gate from x to x + l across diffusion y to y + w, its contact row above it (gate="top") or below it.
+    Returns the met1 x of source and drain, the gate's middle x and the met1 y of its contact."""
+    (source, drain), (middle,), contact = strip(x, y, w, [l], kind, gate=gate)
+    return source, drain, middle, contact
 
 
 def tap(x1, y1, x2, y2, kind, metal=False):
@@ -163,3 +243,25 @@ def mim(x, y, w, l):
     ny, oy = fit(l, 0.2, 0.4, 0.14)
     for i in range(nx):
         cuts(VIA3, x + ox + i * 0.4, y + oy, 0.2, ny, 0.4, True)
+
+
+# met2 tracks
+
+class Tracks(dict):
+    """Horizontal met2 tracks by name, each (y, x of every via on it), drawn at the end across its vias."""
+
+    def drop(self, x, from_y, name, width=0.23):
+        """Met1 strap from a device terminal to the track, with its via."""
+        y = self[name][0]
+        strap(MET1, x, from_y, x, y, width)
+        via1(x, y)
+        self[name][1].append(x)
+
+    def land(self, x, name):
+        """Via2 from a met3 riser onto the track."""
+        via2(x, self[name][0])
+        self[name][1].append(x)
+
+    def draw(self):
+        for y, xs in self.values():
+            strap(MET2, min(xs) - 0.3, y, max(xs) + 0.3, y)

@@ -2,7 +2,7 @@
 
 import sys
 
-from primitives import MET1, MET2, NWELL, box, label, mcon, mos, start, strap, tap, via1, write
+from primitives import MET1, MET2, NWELL, Tracks, box, label, mcon, mos, start, strap, tap, via1, write
 
 start("qdac")
 
@@ -17,19 +17,14 @@ Y_P = 23.8           # PMOS row, gates below it
 Y_NTAP = Y_P + 4.4
 PITCH = 0.8
 
-tracks = {}
+tracks = Tracks()
 for base, names in ((Y_LOW, ("qdlsw", "qcsw", "qbsw", "vtailq_low")),
                     (Y_B, ("q0b", "q1b", "vtailq", "vbnq", "qinx", "qdx", "qsx", "vcasp", "vtail"))):
     for n, name in enumerate(names):
         tracks[name] = (round(base + n * PITCH, 3), [])
 
 
-def drop(x, from_y, track, width=0.23):
-    """Met1 strap from a device terminal to a met2 track, with its via."""
-    y = tracks[track][0]
-    strap(MET1, x, from_y, x, y, width)
-    via1(x, y)
-    tracks[track][1].append(x)
+drop = tracks.drop
 
 
 def to_ptap(x):
@@ -181,8 +176,7 @@ label(MET1, P_LEFT, Y_NTAP + 0.205, "vdd")
 
 
 # tracks and their labels
-for y, xs in tracks.values():
-    strap(MET2, min(xs) - 0.3, y, max(xs) + 0.3, y)
+tracks.draw()
 for name in ("vtail", "vcasp", "vtailq", "vbnq"):
     y, xs = tracks[name]
     label(MET2, xs[0], y, name)
