@@ -61,7 +61,7 @@ record_sim = run="$(SIGNOFF) sim benches/records.toml $(2) --corner $(3)$(if $(5
 mc200: setup layout
 	@mkdir -p build/records; : > build/records/mc200.log
 	@$(call record_sim,build/records/mc200.log,trim,typical,mc200,--samples 200)
-	$(PYTHON) benches/records_report.py mc200 build/records/mc200.log --output doc/records.md --csv build/records/mc200.csv
+	$(PYTHON) benches/records_report.py mc200 build/records/mc200.log --output doc/records.md
 
 thd-sweep: setup layout
 	@mkdir -p build/records; : > build/records/thd_sweep.log

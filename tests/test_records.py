@@ -273,336 +273,206 @@ def test_excursion_keeps_its_sign():
 # Trim statistics
 
 def test_mc_statistics_known():
-    stats = report.mc_statistics({1: 950.0, 2: 960.0, 3: 910.0, 4: 915.84})
-    assert stats["mean"] == pytest.approx(933.96)
-    assert stats["sigma"] == pytest.approx(np.std([950, 960, 910, 915.84], ddof=1))
-    assert stats["lowest"] == (910.0, 3)
-    assert stats["highest"] == (960.0, 2)
+    mean, sigma, lowest, highest = report.mc_statistics({1: 950.0, 2: 960.0, 3: 910.0, 4: 915.84})
+    assert mean == pytest.approx(933.96)
+    assert sigma == pytest.approx(np.std([950, 960, 910, 915.84], ddof=1))
+    assert (lowest, highest) == ((910.0, 3), (960.0, 2))
 
 
 def test_mc_statistics_worst_in_both_orders():
-    stats = report.mc_statistics({1: 995.0, 2: 940.0, 3: 990.0})
-    assert stats["lowest"] == (940.0, 2) and stats["highest"] == (995.0, 1)
-    stats = report.mc_statistics({1: 940.0, 2: 995.0, 3: 990.0})
-    assert stats["lowest"] == (940.0, 1) and stats["highest"] == (995.0, 2)
+    assert report.mc_statistics({1: 995.0, 2: 940.0, 3: 990.0})[2:] == ((940.0, 2), (995.0, 1))
+    assert report.mc_statistics({1: 940.0, 2: 995.0, 3: 990.0})[2:] == ((940.0, 1), (995.0, 2))
 
 
 def test_mc_statistics_needs_a_spread():
-    with pytest.raises(report.ReportError):
+    with pytest.raises(report.RunError):
         report.mc_statistics({1: 950.0})
 
 
-# Logs, commands and figures
+# Record sections from a log and the run folder that its command names
 
-@pytest.fixture(autouse=True)
-def record_config(monkeypatch):
-    monkeypatch.setattr(report, "CONFIG", CASES / "records_config.toml")
-
-
-def test_parse_log_known():
-    run = report.parse_log((CASES / "records_known.log").read_text())
-    assert run.commands == ["signoff sim benches/records.toml trim --corner typical --samples 3 -j 2 "
-                            "--out build/records/mc200"]
-    assert run.seconds == 412
-    assert run.failed == []
-    run = report.parse_log("$ signoff sim x\nelapsed 30 s\nFAILED trim typical\nelapsed 12 s\n")
-    assert run.seconds == 42 and run.failed == [("trim", "typical")]
+# the parts of signoff's header.spice that give a corner's conditions
+HEADER_SPICE = {
+    "typical": "* typical\n.include /pdk/corners/tt.spice\n.include /pdk/corners/tt/specialized_cells.spice\n"
+               ".include /pdk/rescap/res_typical__cap_typical__lin.spice\n.temp 37\n.param vdd=1.8\n",
+    "slow_cold": "* slow_cold\n.include /pdk/corners/ss.spice\n.include /pdk/rescap/res_high__cap_high.spice\n"
+                 ".include /pdk/rescap/res_high__cap_high__lin.spice\n.temp 0\n.param vdd=1.62\n"}
 
 
-@pytest.mark.parametrize("text, message", [
-    ((CASES / "records_garbled.log").read_text(), "cannot read 'elapsed 412 seconds'"),
-    ("trim typical: f0_hz=950\n", "0 commands"),
-    ("$ signoff sim a\n$ signoff sim b\n", "2 commands"),
-    ("$ signoff sim a\nFAILED trim\n", "cannot read 'FAILED trim'"),
-])
-def test_parse_log_rejects_garbled(text, message):
-    with pytest.raises(report.ReportError, match=message):
-        report.parse_log(text)
+def record_run(tmp_path, bench, corners, figures, samples=0, table="records_norows", extra=""):
+    """A record's log and run folder, with signoff's table.md from a case and a command.log for each of figures."""
+    out = tmp_path / bench
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "table.md").write_text((CASES / f"{table}.table.md").read_text())
+    for name, text in figures.items():
+        (out / "spec" / bench / name).mkdir(parents=True)
+        (out / "spec" / bench / name / "command.log").write_text(text)
+        (out / "spec" / bench / name / "header.spice").write_text(HEADER_SPICE.get(name, ""))
+    command = f"signoff sim benches/records.toml {bench} --corner {','.join(corners)}"
+    command += f" --samples {samples}" if samples else ""
+    log = tmp_path / f"{bench}.log"
+    log.write_text(f"$ {command} -j 2 --out {out}\n{bench} typical: code=16\nNot a sign-off.\nelapsed 150 s\n{extra}")
+    return log
 
 
-def test_check_command():
-    record = report.RECORDS["mc200"]
-    folder, failures = report.check_command(
-        record, "signoff sim benches/records.toml trim --corner typical --samples 200 -j 2 --out build/records/mc200")
-    assert folder == Path("build/records/mc200") and failures == []
-    _, failures = report.check_command(
-        record, "signoff sim signoff/channel.toml trim --corner slow_cold --samples 20 --schematic --out x")
-    assert len(failures) == 4
-    assert "not a signoff sim of trim in benches/records.toml" in failures[0]
-    assert "corners slow_cold" in failures[1] and "20 samples" in failures[2] and "schematic" in failures[3]
-    with pytest.raises(report.ReportError, match="--out"):
-        report.check_command(record, "signoff sim benches/records.toml trim --corner typical --samples 200")
-    with pytest.raises(report.ReportError, match="cannot read the command"):
-        report.check_command(record, "signoff sim 'benches/records.toml")
+def write(target, log, *options):
+    output = log.parent / "records.md"
+    code = report.main([target, str(log), "--output", str(output), *options])
+    return code, output.read_text()
 
 
-@pytest.mark.parametrize("text, message", [
-    ("f0_hz = 950\ncode = 17\nf0_hz = 951\n", "twice"),
-    ("f0_hz = 950\nsomething odd\n", "cannot read"),
-    ("f0_hz = nan\n", "is nan"),
-    ("f0_hz = 9x0\n", "not a number"),
-    ("\n", "no figure"),
-])
-def test_read_figures_rejects(tmp_path, text, message):
-    path = tmp_path / "command.log"
-    path.write_text(text)
-    with pytest.raises(report.ReportError, match=message):
-        report.read_figures(path)
-    with pytest.raises(report.ReportError, match="missing"):
-        report.read_figures(tmp_path / "none.log")
+def section(text, title):
+    return text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
 
 
-# Sections from run folders
+def figures_text(**figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
 
 SWEEP_CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
-def spec_files(spec, name="records_norows"):
-    """signoff's values.csv and table.md of a run folder, from the case files."""
-    spec.mkdir(parents=True, exist_ok=True)
-    for suffix in ("values.csv", "table.md"):
-        (spec / suffix).write_text((CASES / f"{name}.{suffix}").read_text())
-
-
-def sweep_run(tmp_path, corners=SWEEP_CORNERS, scale=None):
-    """A thd-sweep log and run folders with THD = scale * A^2 at each corner."""
+def sweep_run(tmp_path, corners=SWEEP_CORNERS, scale=None, extra=""):
+    """A thd-sweep run with THD = scale * A^2 at each corner."""
     scale = scale or {"typical": 1e-5, "slow_cold": 1e-4, "fast_hot": 4e-5}
-    spec = tmp_path / "thd_sweep" / "spec"
-    spec_files(spec)
-    lines = [f"$ signoff sim benches/records.toml thd_sweep --corner {','.join(SWEEP_CORNERS)} -j 2 "
-             f"--out {spec.parent}"]
+    files = {}
     for corner in corners:
-        folder = spec / "thd_sweep" / corner
-        folder.mkdir(parents=True)
         values = [scale[corner] * amplitude ** 2 for amplitude in records.SWEEP_MVPP]
         crossing = records.thd_crossing(records.SWEEP_MVPP, values)
-        figures = {"f16_hz": 930.75, "code": 17, "f0_q0_hz": 958.52}
-        figures.update({f"thd_{a:03d}mvpp_pct": f"{v:.6g}" for a, v in zip(records.SWEEP_MVPP, values)})
-        figures["thd_1pct_reached"] = int(crossing.status == "inside")
-        if crossing.amplitude:
-            figures["thd_1pct_mvpp"] = f"{crossing.amplitude:.2f}"
-        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
-        lines.append(f"thd_sweep {corner}: " + ", ".join(f"{name}={value}" for name, value in figures.items()))
-    lines += [f"Not a sign-off. Schematic of bias_tree, fdac, qdac, sf_buf; runs in {spec}", "elapsed 240 s"]
-    log = tmp_path / "thd_sweep.log"
-    log.write_text("\n".join(lines) + "\n")
-    return log
+        files[corner] = figures_text(f16_hz=930.75, code=17, f0_q0_hz=958.52, **{
+            f"thd_{a:03d}mvpp_pct": f"{v:.6g}" for a, v in zip(records.SWEEP_MVPP, values)},
+            thd_1pct_reached=int(crossing.status == "inside"))
+    return record_run(tmp_path, "thd_sweep", SWEEP_CORNERS, files, extra=extra)
 
 
 def test_thd_sweep_section_and_csv(tmp_path):
-    log = sweep_run(tmp_path)
-    output, csv = tmp_path / "records.md", tmp_path / "thd_sweep.csv"
-    assert report.main(["thd-sweep", str(log), "--output", str(output), "--csv", str(csv)]) == 0
-    text = output.read_text()
-    assert text.startswith("*Generated by benches/records_report.py")
-    assert "Not run yet. `make mc200` writes this section." in text
-    section = text.split("## THD against input amplitude", 1)[1].split("\n## ", 1)[0]
-    assert "| Netlist | bpf_core extracted from its layout, bias_tree, fdac, qdac and sf_buf from their schematics |" \
-        in section
-    assert f"| Run folder | {tmp_path / 'thd_sweep'} |" in section
-    assert "| Wall time | 4.0 min |" in section
-    # 1e-5 A^2 reaches 1 % at 316 mVpp, beyond the sweep; 1e-4 A^2 at 100 mVpp, 4e-5 A^2 at 158 mVpp
-    assert "| Amplitude at 1 % THD | not reached up to 200 mVpp | 100.0 mVpp | 158.1 mVpp |" in section
-    assert "| THD at 10 mVpp (%) | 0.0010 | 0.0100 | 0.0040 |" in section
+    csv = tmp_path / "thd_sweep.csv"
+    code, text = write("thd-sweep", sweep_run(tmp_path), "--csv", str(csv))
+    assert code == 0
+    assert text.startswith("*Generated by `python3 benches/records_report.py RECORD LOG")
+    assert "Edit the generator, not this file.*" in text.splitlines()[0]
+    assert section(text, "Overload and recovery").strip() == "Not run yet."
+    part = section(text, "THD against input amplitude")
+    assert "*Written by `python3 benches/records_report.py thd-sweep " in part
+    assert ("| Corners | typical (tt, res_typical__cap_typical, temp 37, vdd=1.8), slow_cold (ss, res_high__cap_high, "
+            "temp 0, vdd=1.62), fast_hot (no header.spice) |") in part
+    assert "| Wall time | 2.5 min |" in part
+    assert "runs 8 periods to\nsettle and 12 more at 400 steps a period" in part
+    # the bench's figures as printed, one corner a column
+    assert "The bench has no rows, so " in part
+    assert "| Figure | typical | slow_cold | fast_hot |" in part
+    assert "| thd_010mvpp_pct | 0.001 | 0.01 | 0.004 |" in part
+    assert "| thd_1pct_reached | 0 | 1 | 1 |" in part
+    # 1e-5 A^2 stays below 1 % up to 200 mVpp; 1e-4 A^2 and 4e-5 A^2 reach it
+    assert "THD stays below 1 % over the whole sweep at typical, so that point lies above 200 mVpp" in part
     rows = csv.read_text().splitlines()
-    assert rows[0].startswith("# Generated by benches/records_report.py")
-    assert rows[1] == "corner,amplitude_mvpp,thd_pct"
-    assert rows[2] == "typical,10,0.001" and rows[-1] == "fast_hot,200,1.6"
-    assert len(rows) == 2 + 3 * len(records.SWEEP_MVPP)
+    assert rows[0] == "corner,amplitude_mvpp,thd_pct"
+    assert rows[1] == "typical,10,0.001" and rows[-1] == "fast_hot,200,1.6"
+    assert len(rows) == 1 + 3 * len(records.SWEEP_MVPP)
 
 
-def test_thd_sweep_section_keeps_other_sections(tmp_path):
+def test_thd_sweep_takes_the_highest_point_in_either_order(tmp_path):
+    # a sweep that reaches 1 % only at one end, first at the low end and then at the high end
+    for first, last in ((1.5, 0.1), (0.1, 1.5)):
+        values = [first] + [0.2] * (len(records.SWEEP_MVPP) - 2) + [last]
+        points = {f"thd_{amplitude:03d}mvpp_pct": thd for amplitude, thd in zip(records.SWEEP_MVPP, values)}
+        files = {corner: figures_text(code=16, **points) for corner in SWEEP_CORNERS}
+        code, text = write("thd-sweep", record_run(tmp_path / str(first), "thd_sweep", SWEEP_CORNERS, files))
+        assert code == 0 and "THD stays below" not in text
+
+
+def test_a_section_keeps_the_others(tmp_path):
+    code, text = write("thd-sweep", sweep_run(tmp_path / "first"))
     output = tmp_path / "records.md"
-    first = sweep_run(tmp_path / "first")
-    assert report.main(["thd-sweep", str(first), "--output", str(output)]) == 0
-    text = output.read_text().replace("Not run yet. `make overload` writes this section.", "Overload as run before.")
-    output.write_text(text)
-    second = sweep_run(tmp_path / "second", scale={"typical": 2e-5, "slow_cold": 1e-4, "fast_hot": 4e-5})
-    assert report.main(["thd-sweep", str(second), "--output", str(output)]) == 0
+    output.write_text(text.replace("Not run yet.", "Overload as run before.", 1))
+    assert report.main(["thd-sweep", str(sweep_run(tmp_path / "second")), "--output", str(output)]) == 0
     text = output.read_text()
-    assert "Overload as run before." in text
-    assert str(second) in text and str(first) not in text
-    output.write_text(text + "\n## Something else\n")
-    assert report.main(["thd-sweep", str(second), "--output", str(output)]) == 2
+    assert section(text, "Trim over 200 mismatch samples").strip() == "Overload as run before."
+    assert str(tmp_path / "second") in text and str(tmp_path / "first") not in text
+    assert text.count("# Records outside CI") == 1
 
 
-def test_thd_sweep_section_with_a_missing_corner(tmp_path, capsys):
-    log = sweep_run(tmp_path, corners=("typical", "fast_hot"))
-    log.write_text(log.read_text() + "FAILED thd_sweep typical,slow_cold,fast_hot\n")
-    output = tmp_path / "records.md"
-    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 1
-    text = output.read_text()
-    assert "- thd_sweep at typical,slow_cold,fast_hot: signoff sim ended with an error" in text
+def test_a_missing_corner_and_a_failed_run_are_listed(tmp_path, capsys):
+    log = sweep_run(tmp_path, corners=("typical", "fast_hot"), extra="FAILED thd_sweep typical,slow_cold,fast_hot\n")
+    code, text = write("thd-sweep", log)
+    assert code == 1
+    assert "- FAILED thd_sweep typical,slow_cold,fast_hot: signoff sim ended with an error" in text
     assert "- thd_sweep at slow_cold: no " in text
-    assert "| THD at 10 mVpp (%) | 0.0010 | 0.0040 |" in text
+    assert "| thd_010mvpp_pct | 0.001 | 0.004 |" in text
     assert "slow_cold" in capsys.readouterr().err
 
 
-def test_thd_sweep_section_with_a_garbled_run(tmp_path):
-    log = sweep_run(tmp_path)
-    path = tmp_path / "thd_sweep" / "spec" / "thd_sweep" / "fast_hot" / "command.log"
-    path.write_text(path.read_text().replace("thd_1pct_reached = 1", "thd_1pct_reached = 0"))
-    output = tmp_path / "records.md"
-    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 2
-    assert "disagrees with the sweep" in output.read_text()
-    log.write_text(log.read_text().replace("elapsed 240 s", "elapsed some time"))
-    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 2
-    assert "cannot read 'elapsed some time'" in output.read_text()
-    assert report.main(["thd-sweep", str(tmp_path / "none.log"), "--output", str(output)]) == 2
-    assert "cannot read the log" in output.read_text()
-
-
-@pytest.mark.parametrize("name, text, message", [
-    ("values.csv", None, "missing"),
-    ("table.md", None, "missing"),
-    ("values.csv", "", "header"),
-    ("table.md", "", "header"),
-    ("values.csv", "row,where,value,unit,netlist\nf0_trimmed,typical,950,Hz,layout\n", "the configuration lacks"),
-    ("table.md", "| Row | Limit |\n|---|---|\n", "header"),
+@pytest.mark.parametrize("change", [
+    lambda log: log.write_text(log.read_text().replace("elapsed 150 s", "elapsed some time")),
+    lambda log: log.write_text(log.read_text() + "FAILED thd_sweep\n"),
+    lambda log: log.write_text(log.read_text().replace("$ ", "")),
+    lambda log: log.write_text(log.read_text() + "$ signoff sim again\n"),
+    lambda log: log.write_text(log.read_text().replace(" --out ", " ")),
+    lambda log: log.unlink(),
+    lambda log: (log.parent / "thd_sweep" / "spec" / "table.md").unlink(),
+    lambda log: (log.parent / "thd_sweep" / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n"),
+    lambda log: (log.parent / "thd_sweep" / "spec" / "thd_sweep" / "fast_hot" / "command.log").write_text(
+        "code = 16\nthd_010mvpp_pct = abc\n"),
+    lambda log: (log.parent / "thd_sweep" / "spec" / "thd_sweep" / "fast_hot" / "command.log").write_text(
+        "code = 16\n"),
 ])
-def test_sections_need_signoffs_files(tmp_path, name, text, message):
+def test_a_garbled_or_missing_input_fails(tmp_path, change):
     log = sweep_run(tmp_path)
-    path = tmp_path / "thd_sweep" / "spec" / name
-    if text is None:
-        path.unlink()
-    else:
-        path.write_text(text)
-    output = tmp_path / "records.md"
-    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 2
-    section = output.read_text().split("## THD against input amplitude", 1)[1]
-    assert "The run could not be read, so this record has no result." in section
-    assert message in section and "### Results" not in section
+    change(log)
+    code, text = write("thd-sweep", log)
+    assert code == 2
+    assert "The run could not be read, so this record has no result." in text and "### Results" not in text
 
 
-def mc_run(tmp_path, case="records_mc"):
-    """An mc200 log over 3 samples, with signoff's files from the case and each sample's command.log."""
-    spec = tmp_path / "mc200" / "spec"
-    spec_files(spec, case)
-    values = {row.where: row.value for row in report.read_run(
-        spec.parent, report.bench_rows(report.read_config(report.CONFIG), "trim"), ["typical"])
-        ["f0_trimmed_mismatch"].values}
-    for sample in range(4):
-        folder = spec / "trim" / ("typical" if sample == 0 else f"typical_sample_{sample}")
-        folder.mkdir(parents=True)
-        f0 = values.get(f"typical sample {sample}", 956.76)
-        code = 17 if sample % 2 else 16
-        (folder / "command.log").write_text(f"f16_hz = {900 + sample}\ncode = {code}\nf0_hz = {f0}\n")
-    log = tmp_path / "mc200.log"
-    log.write_text(
-        f"$ signoff sim benches/records.toml trim --corner typical --samples 3 -j 2 --out {spec.parent}\n"
-        "trim typical: f16_hz=900, code=16, f0_hz=956.76\n"
-        f"Not a sign-off. Schematic of bias_tree, fdac, qdac, sf_buf; runs in {spec}\n"
-        "elapsed 30 s\n")
-    return log
+def test_the_garbled_log_case(capsys):
+    assert report.main(["mc200", str(CASES / "records_garbled.log")]) == 2
+    out = capsys.readouterr().out
+    assert out.startswith("*Written by `python3 benches/records_report.py mc200 ")
+    assert "The run could not be read, so this record has no result." in out and "elapsed 412 seconds" not in out
 
 
-@pytest.fixture
-def three_samples(monkeypatch):
-    monkeypatch.setitem(report.RECORDS, "mc200", report.RECORDS["mc200"]._replace(samples=3))
+# mc200
+
+def mc_run(tmp_path, samples=3, extra=""):
+    f0s = {1: 950.5, 2: 984.0, 3: 930.25}
+    files = {"typical": figures_text(f16_hz=900.0, code=16, f0_hz=956.76)}
+    files.update({f"typical_sample_{sample}": figures_text(f16_hz=900 + sample, code=16 + sample % 2, f0_hz=f0)
+                  for sample, f0 in f0s.items()})
+    return record_run(tmp_path, "trim", ["typical"], files, samples=samples, table="records_mc", extra=extra)
 
 
-def test_mc200_section(tmp_path, three_samples):
-    log = mc_run(tmp_path)
-    output, csv = tmp_path / "records.md", tmp_path / "mc200.csv"
-    assert report.main(["mc200", str(log), "--output", str(output), "--csv", str(csv)]) == 0
-    text = output.read_text()
-    assert "| Nominal run (no mismatch) | f16 900.00 Hz, code 16, f0 956.76 Hz |" in text
-    assert "| Lowest | 930.25 Hz, sample 3 |" in text
-    assert "| Highest | 984.00 Hz, sample 2 |" in text
-    assert "| Mean of the trimmed f0 | 954.92 Hz |" in text
-    assert "| signoff's row f0_trimmed_mismatch | met on the schematic (at least 915.84, at most 992.16) |" in text
+def test_mc200_section(tmp_path):
+    code, text = write("mc200", mc_run(tmp_path))
+    assert code == 0
+    # signoff's table.md, quoted whole
+    assert "\n".join((CASES / "records_mc.table.md").read_text().splitlines()) in text
+    assert "| f16_hz | 900.0 |" in text and "| f0_hz | 956.76 |" in text
+    assert "| Samples | 3 |" in text and "| Mean of the trimmed f0 | 954.92 Hz |" in text
+    assert "| Lowest | 930.25 Hz, sample 3 |" in text and "| Highest | 984.00 Hz, sample 2 |" in text
+    assert "| f16 before trim | 902.0 Hz mean, 1.0 Hz sigma, 901.0 to 903.0 Hz |" in text
     assert "| Code | 16 | 17 |" in text and "| Samples | 1 | 2 |" in text
     assert "| 1 to 3 | 950.50 | 984.00 | 930.25 |" in text
-    assert csv.read_text().splitlines()[1:3] == ["sample,f16_hz,code,f0_hz", "1,901.0,17,950.5"]
 
 
-def test_mc200_section_with_a_missed_row(tmp_path, three_samples):
+def test_mc200_section_with_a_missing_sample_and_a_failed_run(tmp_path):
+    code, text = write("mc200", mc_run(tmp_path, samples=4, extra="FAILED trim typical\n"))
+    assert code == 1
+    assert "- trim at typical_sample_4: no " in text
+    assert "- FAILED trim typical: signoff sim ended with an error" in text
+    assert "| 1 to 3 | 950.50 | 984.00 | 930.25 |" in text
+
+
+def test_a_row_not_measured_is_a_failure(tmp_path):
     log = mc_run(tmp_path)
-    table = tmp_path / "mc200" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| 984 | Hz | typical sample 2 | 930.25 | 984 | met on the schematic |",
-                                               "| 984 | Hz | typical sample 2 | 930.25 | 984 | missed on the schematic |"))
-    log.write_text(log.read_text() + "FAILED trim typical\n")
-    output = tmp_path / "records.md"
-    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
-    text = output.read_text()
-    assert "| signoff's row f0_trimmed_mismatch | missed on the schematic (at least 915.84, at most 992.16) |" in text
-    assert "- trim at typical: signoff sim ended with an error" in text
-
-
-def test_mc200_section_with_a_missing_sample(tmp_path, monkeypatch):
-    monkeypatch.setitem(report.RECORDS, "mc200", report.RECORDS["mc200"]._replace(samples=4))
-    log = mc_run(tmp_path)
-    (tmp_path / "mc200" / "spec" / "trim" / "typical_sample_2" / "command.log").unlink()
-    output = tmp_path / "records.md"
-    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
-    text = output.read_text()
-    assert "- values.csv holds samples 1 to 3 (3 of them) of f0_trimmed_mismatch, the record has 1 to 4" in text
-    assert "- the command runs 3 samples, the record has 4" in text
-    assert "- sample 2: no " in text
-    assert "| Samples | 2 |" in text
-
-
-def test_mc200_section_with_a_failed_sample(tmp_path, three_samples):
-    log = mc_run(tmp_path)
-    spec = tmp_path / "mc200" / "spec"
-    values = spec / "values.csv"
-    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "sample" not in line))
-    table = spec / "table.md"
+    table = tmp_path / "trim" / "spec" / "table.md"
     table.write_text(table.read_text().replace("| 984 | Hz | typical sample 2 | 930.25 | 984 | met on the schematic |",
                                                "|  | Hz |  |  |  | not measured |"))
-    log.write_text(log.read_text() + "FAILED trim typical\n")
-    output = tmp_path / "records.md"
-    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
-    section = output.read_text()
-    assert "- row f0_trimmed_mismatch: not measured" in section
-    assert "- trim at typical: signoff sim ended with an error" in section
-    assert "### Results" not in section
+    code, text = write("mc200", log)
+    assert code == 1
+    assert "- Centre frequency after trim across the mismatch run: not measured" in text
 
 
-def test_mc200_section_with_a_row_missing_from_the_table(tmp_path, three_samples):
-    log = mc_run(tmp_path)
-    spec = tmp_path / "mc200" / "spec"
-    table = spec / "table.md"
-    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
-    values = spec / "values.csv"
-    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "sample" not in line))
-    output = tmp_path / "records.md"
-    assert report.main(["mc200", str(log), "--output", str(output)]) == 1
-    assert "- row f0_trimmed_mismatch: not in table.md" in output.read_text()
-    assert "### Results" not in output.read_text()
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda spec: (spec / "trim" / "typical_sample_3" / "command.log").write_text(
-        "f16_hz = 903\ncode = 17\nf0_hz = 930.5\n"), "against 930.25 in values.csv"),
-    (lambda spec: (spec / "values.csv").write_text((spec / "values.csv").read_text().replace(
-        "typical sample 1,", "typical sample one,")), "names no sample"),
-    (lambda spec: (spec / "values.csv").write_text((spec / "values.csv").read_text().replace("984.0", "948.0")),
-     "is not in values.csv"),
-])
-def test_mc200_section_with_garbled_files(tmp_path, three_samples, change, message):
-    log = mc_run(tmp_path)
-    change(tmp_path / "mc200" / "spec")
-    output = tmp_path / "records.md"
-    assert report.main(["mc200", str(log), "--output", str(output)]) == 2
-    assert message in output.read_text()
-
-
-def single_run(tmp_path, bench, corners, files):
-    """A log of one bench over some corners, with the given files in each corner's run folder."""
-    spec = tmp_path / bench / "spec"
-    spec_files(spec)
-    lines = [f"$ signoff sim benches/records.toml {bench} --corner {','.join(corners)} -j 2 --out {spec.parent}"]
-    for corner in corners:
-        folder = spec / bench / corner
-        folder.mkdir(parents=True)
-        for name, text in files[corner].items():
-            (folder / name).write_text(text)
-    lines += [f"Not a sign-off. Schematic of bias_tree, fdac, qdac, sf_buf; runs in {spec}", "elapsed 60 s"]
-    log = tmp_path / f"{bench}.log"
-    log.write_text("\n".join(lines) + "\n")
-    return log
-
+# noise-density
 
 def density_files(shares_f0=(15, 75, 9.5, 0, 0, 0.3, 0.2, 0)):
     freq = np.logspace(2, 4, 101)
@@ -614,59 +484,79 @@ def density_files(shares_f0=(15, 75, 9.5, 0, 0, 0.3, 0.2, 0)):
     shares = ["class,share_100hz_pct,share_f0_pct,share_10khz_pct"]
     shares += [f"{key},{100 if key == 'sink' else 0},{value},{100 if key == 'bias' else 0}"
                for key, value in zip(records.NOISE_CLASSES, shares_f0)]
-    command = "f16_hz = 930.75\ncode = 17\nf0_hz = 956.76\ngain_f0 = 2.0\nvin_f0_nv_rthz = 500\nvin_band_uvrms = 15.2\n"
-    return {"typical": {"command.log": command, "density.csv": "\n".join(density) + "\n",
-                        "shares.csv": "\n".join(shares) + "\n"}}
+    return figures_text(code=17, f0_hz=956.76, gain_f0=2.0, vin_f0_nv_rthz=500, vin_band_uvrms=15.2), \
+        "\n".join(density) + "\n", "\n".join(shares) + "\n"
+
+
+def noise_run(tmp_path, **options):
+    command, density, shares = density_files(**options)
+    log = record_run(tmp_path, "noise_density", ["typical"], {"typical": command})
+    folder = tmp_path / "noise_density" / "spec" / "noise_density" / "typical"
+    (folder / "density.csv").write_text(density)
+    (folder / "shares.csv").write_text(shares)
+    return log
 
 
 def test_noise_density_section_and_csv(tmp_path):
-    log = single_run(tmp_path, "noise_density", ["typical"], density_files())
-    output, csv = tmp_path / "records.md", tmp_path / "noise_density.csv"
-    assert report.main(["noise-density", str(log), "--output", str(output), "--csv", str(csv)]) == 0
-    text = output.read_text()
-    assert "| Input-referred density at f0 | 500 nV/rtHz |" in text
+    csv = tmp_path / "noise_density.csv"
+    code, text = write("noise-density", noise_run(tmp_path), "--csv", str(csv))
+    assert code == 0
+    assert "| vin_f0_nv_rthz | 500 |" in text
     assert "| 1000 | 1.9867 | 503 | 500 |" in text
     assert "| fold sinks | 100.00 | 75.00 | 0.00 |" in text
     assert "At f0 the fold sinks give the largest share, 75 %" in text
-    rows = csv.read_text().splitlines()
-    assert rows[1] == "freq_hz,vin_nv_rthz,vin_f0gain_nv_rthz,gain"
-    assert rows[2].startswith("100.0000,8176.1")
-    assert len(rows) == 2 + 101
+    assert csv.read_text() == density_files()[1]
 
 
-def test_noise_density_section_rejects_shares_that_miss(tmp_path):
-    log = single_run(tmp_path, "noise_density", ["typical"], density_files(shares_f0=(15, 70, 9.5, 0, 0, 0.3, 0.2, 0)))
-    output = tmp_path / "records.md"
-    assert report.main(["noise-density", str(log), "--output", str(output)]) == 2
-    assert "do not add up to 100 %" in output.read_text()
+def test_noise_density_picks_the_largest_share_in_either_order(tmp_path):
+    code, text = write("noise-density", noise_run(tmp_path / "a", shares_f0=(75, 15, 9.5, 0, 0, 0.3, 0.2, 0)))
+    assert "At f0 the input pairs give the largest share, 75 %" in text
+    code, text = write("noise-density", noise_run(tmp_path / "b", shares_f0=(15, 9.5, 75, 0, 0, 0.3, 0.2, 0)))
+    assert "At f0 the mirrors give the largest share, 75 %" in text
 
 
-OVERLOAD_FIGURES = ("f16_hz = 930.75\ncode = 17\nf0_q3_hz = 956.3\ndrop_ms = 20.914\nbp_low_mv = -214.7\n"
-                    "bp_high_mv = 220.4\nlp_low_mv = -197.7\nlp_high_mv = -5.2\nout_overload_mvpp = 408.9\n"
-                    "out_clean_mvpp = 29.2\ncompression_pct = 6.7\n")
+@pytest.mark.parametrize("name, change", [
+    ("shares.csv", lambda text: text.replace(",75,", ",70,")),
+    ("shares.csv", lambda text: text.replace("sink,", "sinks,")),
+    ("density.csv", lambda text: text.replace("vin_nv_rthz", "vin")),
+    ("density.csv", lambda text: text.replace("\n100.0000,0.", "\n100.0000,abc", 1)),
+    ("density.csv", lambda text: ""),
+])
+@pytest.mark.filterwarnings("ignore:genfromtxt")
+def test_noise_density_section_rejects_garbled_files(tmp_path, name, change):
+    log = noise_run(tmp_path)
+    path = tmp_path / "noise_density" / "spec" / "noise_density" / "typical" / name
+    path.write_text(change(path.read_text()))
+    assert write("noise-density", log)[0] == 2
 
 
-def test_overload_section(tmp_path):
-    files = {"typical": {"command.log": OVERLOAD_FIGURES + "overload_recovered = 1\noverload_recovery_ms = 5.228\n"
-                         "linear_recovered = 1\nlinear_recovery_ms = 6.666\nrecord_after_drop_ms = 31.37\n"},
-             "fast_hot": {"command.log": OVERLOAD_FIGURES + "overload_recovered = 0\nlinear_recovered = 1\n"
-                          "linear_recovery_ms = 6.1\nrecord_after_drop_ms = 31.37\n"}}
-    log = single_run(tmp_path, "overload", ["typical", "fast_hot"], files)
-    output = tmp_path / "records.md"
-    assert report.main(["overload", str(log), "--output", str(output)]) == 0
-    text = output.read_text()
-    assert "| Recovery after the drop | 5.23 ms | not within 31.4 ms |" in text
-    assert "| lp from vcm, lowest and highest (mV) | -198 to -5 | -198 to -5 |" in text
-    assert "At fast_hot the overloaded channel takes longer than the fifth-level burst" in text
-    # a recovery flagged but not given
-    path = tmp_path / "overload" / "spec" / "overload" / "typical" / "command.log"
-    path.write_text(path.read_text().replace("overload_recovery_ms = 5.228\n", ""))
-    assert report.main(["overload", str(log), "--output", str(output)]) == 2
+# overload
+
+OVERLOAD = figures_text(f16_hz=930.75, code=17, f0_q3_hz=956.3, drop_ms=20.914, bp_low_mv=-214.7, bp_high_mv=220.4,
+                        compression_pct=6.7, record_after_drop_ms=31.37)
 
 
-def test_section_refuses_another_configuration(tmp_path):
-    log = sweep_run(tmp_path)
-    log.write_text(log.read_text().replace("benches/records.toml thd_sweep", "signoff/channel.toml thd_sweep"))
-    output = tmp_path / "records.md"
-    assert report.main(["thd-sweep", str(log), "--output", str(output)]) == 1
-    assert "is not a signoff sim of thd_sweep in benches/records.toml" in output.read_text()
+@pytest.mark.parametrize("typical, fast_hot, slower", [
+    ("overload_recovered = 1\noverload_recovery_ms = 5.2\nlinear_recovered = 1\nlinear_recovery_ms = 6.7\n",
+     "overload_recovered = 0\nlinear_recovered = 1\nlinear_recovery_ms = 6.1\n", "fast_hot"),
+    ("overload_recovered = 1\noverload_recovery_ms = 7.2\nlinear_recovered = 1\nlinear_recovery_ms = 6.7\n",
+     "overload_recovered = 1\noverload_recovery_ms = 6.1\nlinear_recovered = 1\nlinear_recovery_ms = 6.1\n",
+     "typical"),
+    ("overload_recovered = 1\noverload_recovery_ms = 6.8\nlinear_recovered = 1\nlinear_recovery_ms = 6.7\n",
+     "overload_recovered = 1\noverload_recovery_ms = 5.0\nlinear_recovered = 0\n", None),
+])
+def test_overload_section(tmp_path, typical, fast_hot, slower):
+    log = record_run(tmp_path, "overload", ["typical", "fast_hot"],
+                     {"typical": OVERLOAD + typical, "fast_hot": OVERLOAD + fast_hot})
+    code, text = write("overload", log)
+    assert code == 0
+    assert "| bp_low_mv | -214.7 | -214.7 |" in text
+    if slower:
+        assert f"At {slower} the overload itself holds the channel off its small-signal gain" in text
+    else:
+        assert "At every corner the overloaded channel is back no later than the smaller burst" in text
+
+
+def test_overload_section_needs_its_recovery(tmp_path):
+    log = record_run(tmp_path, "overload", ["typical"], {"typical": OVERLOAD + "overload_recovered = 1\n"})
+    assert write("overload", log)[0] == 2
