@@ -9,7 +9,7 @@ SIGNOFF := signoff
 PYTHON := python3
 # klayout.db lives in the EDA Python
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf
+LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf slice_kick
 # every drawn block on its own, then the channel and the junction condition
 CONFIGS := $(LAYOUT_CELLS:bpf_core=core) channel junction
 

@@ -28,7 +28,7 @@ ICASN vdd vcasn {icas}
 XCASP vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=1 mult=1
 ICASP vcasp vss {icas}
 
-* buffer current source gate, four units as in sf_buf
+* vbuf line, the tree's 1 nA buffer diode as four units at 4 nA
 XBUF vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
 IBUF vbuf vss {ibuf}
 

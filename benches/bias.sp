@@ -9,7 +9,7 @@ iref vddb iref 5n
 
 xbias iref vnref vcasn vcasp vbuf kick vddt 0 bias_tree
 xfdac vnref vcasn vcasp kick f4 f3 f2 f1 f0 vtail vbn vddb 0 fdac
-xqdac vtail vcasp vcasn kick q1 q0 vtailq vbnq vddb 0 qdac
+xqdac vtail vcasp vcasn kick q2 q1 q0 vtailq vbnq vddb 0 qdac
 
 * code 16, Q code 2
 vf4 f4 0 {vdd}
@@ -17,6 +17,7 @@ vf3 f3 0 0
 vf2 f2 0 0
 vf1 f1 0 0
 vf0 f0 0 0
+vq2 q2 0 0
 vq1 q1 0 {vdd}
 vq0 q0 0 0
 

@@ -11,7 +11,7 @@ xbias vtail vtailq vbn vbnq vcasn vcasp vbuf vdd 0 bench_bias
 * the buffer on its own supply, so its current reads from the source on an extracted netlist too
 vbufsup vddbuf 0 {vdd}
 vin in 0 dc {vcm} ac 1 sin({vcm} {amp} 1k)
-xdut in out vbuf vddbuf 0 sf_buf
+xdut in out vtail vddbuf 0 sf_buf
 cload out 0 2p
 
 btemp tk 0 v={temper + 273.15}

@@ -57,6 +57,7 @@ def code_levels(code, qcode, vdd):
         raise BenchError(f"no such code {code} or Q code {qcode}")
     bits = trim.code_bits(code)
     levels = {name: vdd * bits[name] for name in ("f4", "f3", "f2", "f1", "f0")}
+    levels["q2"] = 0.0  # every row of the specification holds q2 low
     levels["q1"] = vdd * (qcode >> 1 & 1)
     levels["q0"] = vdd * (qcode & 1)
     return levels
@@ -95,7 +96,7 @@ def channel_deck(corner, title, code, qcode, stimulus="dc 0.75 ac 1", body="", r
         common,
         f"Rcm cmsrc vcm {SOURCE_OHMS:g}",
         *pins,
-        "Xch in vcm out iref f4 f3 f2 f1 f0 q1 q0 vdd 0 bpf_channel",
+        "Xch in vcm out iref f4 f3 f2 f1 f0 q2 q1 q0 vdd 0 bpf_channel",
         f"Cload out 0 {LOAD_FARADS:g}",
         body,
         ".end",
@@ -249,29 +250,33 @@ def bench_thd(corner):
     print(f"thd_pct = {measure.thd(time[keep], vout[keep], f0):.4f}")
 
 
-def split_supply(channel_text):
-    """bpf_channel with each block on its own supply node behind a 0 V ammeter, as bpf_channel_split.
-    Returns the subcircuit text and the ammeter of each block instance."""
-    match = re.search(r"(?ims)^\.subckt\s+bpf_channel\s+([^\n]*)\n(.*?)^\.ends", re.sub(r"\n\+", " ", channel_text))
+def split_supply(channel_text, name="bpf_channel", children=()):
+    """The subcircuit name with each block on its own supply node behind a 0 V ammeter, as name_split, and the
+    instances of the subcircuits in children switched to their own _split. Returns the subcircuit text and the
+    ammeter of each block instance."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", re.sub(r"\n\+", " ", channel_text))
     if not match:
-        raise BenchError("no subcircuit bpf_channel to split")
+        raise BenchError(f"no subcircuit {name} to split")
     ports = match[1].split()
     if "vdd" not in ports:
-        raise BenchError("bpf_channel has no vdd port")
+        raise BenchError(f"{name} has no vdd port")
     lines, meters = [], {}
     for line in match[2].splitlines():
         words = line.split()
         if words and words[0][0].lower() == "x" and "vdd" in words[1:-1]:
             block = words[-1].lower()
+            if "=" in block:
+                raise BenchError(f"{words[0]} in {name} is a device, not a block, so it has no meter of its own")
             node = f"vdd_{words[0].lower()}"
             meters[block] = f"vsup_{words[0].lower()}"
+            cell = f"{words[-1]}_split" if block in children else words[-1]
             lines += [f"{meters[block]} vdd {node} dc 0",
-                      " ".join([words[0]] + [node if word == "vdd" else word for word in words[1:-1]] + [words[-1]])]
+                      " ".join([words[0]] + [node if word == "vdd" else word for word in words[1:-1]] + [cell])]
         else:
             lines.append(line)
     if not meters:
-        raise BenchError("no block of bpf_channel takes vdd")
-    text = "\n".join([f".subckt bpf_channel_split {' '.join(ports)}", *lines, ".ends bpf_channel_split"]) + "\n"
+        raise BenchError(f"no block of {name} takes vdd")
+    text = "\n".join([f".subckt {name}_split {' '.join(ports)}", *lines, f".ends {name}_split"]) + "\n"
     return text, meters
 
 
@@ -287,13 +292,22 @@ def bench_power(corner):
     """Supply current of the trimmed channel at Q code 2, whole and by block, averaged over a quiet transient."""
     code = trimmed_code(corner)
     stop, start = 40e-3, 20e-3
-    split, meters = split_supply(CHANNEL_PATH.read_text())
-    (corner.folder / "bpf_channel_split.spice").write_text(split)
-    blocks = sorted(meters)
+    # the tree and the slice, then the slice's own blocks
+    split, meters = split_supply(CHANNEL_PATH.read_text(), children=("bpf_slice",))
+    slice_split, slice_meters = split_supply(SLICE_PATH.read_text(), "bpf_slice")
+    (corner.folder / "bpf_channel_split.spice").write_text(split + slice_split)
+    if "bpf_slice" not in meters:
+        raise BenchError("bpf_channel has no bpf_slice")
+    slice_meter = meters.pop("bpf_slice")
+    slice_instance = next(line.split()[0].lower() for line in split.splitlines() if line.lower().endswith(" bpf_slice_split"))
+    probes = {block: f"v.xch.{meter}#branch" for block, meter in meters.items()}
+    probes |= {block: f"v.xch.{slice_instance}.{meter}#branch" for block, meter in slice_meters.items()}
+    probes["bpf_slice"] = f"v.xch.{slice_meter}#branch"
+    blocks = sorted(probes)
     body = "\n".join([
         ".control",
         f"tran 20u {stop} 0 20u",
-        f"wrdata supply.txt i(Vdd) i(Vsupref) {' '.join(f'v.xch.{meters[block]}#branch' for block in blocks)}",
+        f"wrdata supply.txt i(Vdd) i(Vsupref) {' '.join(probes[block] for block in blocks)}",
         ".endc",
     ])
     deck = channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body)
@@ -312,6 +326,10 @@ def bench_power(corner):
     parts = {"iref": average_current(time, reference, start)}
     for block, current in zip(blocks, by_block):
         parts[block] = average_current(time, current, start)
+    slice_total = parts.pop("bpf_slice")
+    inside = sum(parts[block] for block in slice_meters)
+    if abs(inside - slice_total) > 0.01 * slice_total:
+        raise BenchError(f"the slice's blocks draw {inside * 1e9:.3f} nA of its {slice_total * 1e9:.3f} nA")
     if abs(sum(parts.values()) - drawn) > 0.01 * drawn:
         raise BenchError(f"the blocks draw {sum(parts.values()) * 1e9:.3f} nA of the supply's {drawn * 1e9:.3f} nA")
     for block, current in parts.items():
@@ -325,6 +343,7 @@ def bench_power(corner):
 NODE_HZ = 100e3
 CORE_DECK = ROOT / "benches" / "core.sp"
 CHANNEL_PATH = ROOT / "cells" / "bpf_channel.spice"
+SLICE_PATH = ROOT / "cells" / "bpf_slice.spice"
 
 
 def node_capacitance_pf(admittance_v):
@@ -449,6 +468,36 @@ class InputDevice(NamedTuple):
         return f"@m.{self.device}.msky130_fd_pr__pfet_01v8[{quantity}]"
 
 
+def core_instance(cells):
+    """bpf_core's instance line in the channel, directly or through a bpf_slice, the path of the level that holds
+    it from the top of the bench, where the channel is instance Xch, and a function naming a net of that level
+    from the top."""
+    name, path = "bpf_channel", "xch"
+
+    def outer(net):
+        return net
+
+    while True:
+        ports, lines = cells[name]
+
+        def here(net, ports=ports, path=path, outer=outer):
+            return outer(net) if net in ports else f"{path}.{net}"
+
+        instances = {line.split()[-1].lower(): line.split() for line in lines}
+        if "bpf_core" in instances:
+            return instances["bpf_core"], path, here
+        if name != "bpf_channel" or "bpf_slice" not in instances:
+            raise BenchError(f"{name} has no bpf_core")
+        if "bpf_slice" not in cells:
+            raise BenchError("no subcircuit bpf_slice in the simulated netlist")
+        line = instances["bpf_slice"]
+        nets = dict(zip(cells["bpf_slice"][0], line[1:-1]))
+        name, path = "bpf_slice", f"{path}.{line[0]}"
+
+        def outer(net, nets=nets, here=here):
+            return here(nets[net])
+
+
 def input_pair_sources(netlist_text, channel_text, schematic_text):
     """Each bulk-driven input device of the core as an InputDevice, named from the top of the bench, where the
     channel is instance Xch. A node that the simulated core does not have is an error,
@@ -461,22 +510,17 @@ def input_pair_sources(netlist_text, channel_text, schematic_text):
     for needed in ("bpf_core", "bpf_channel"):
         if needed not in cells:
             raise BenchError(f"no subcircuit {needed} in the simulated netlist, so the PNPs have no place")
-    channel_ports, channel_lines = cells["bpf_channel"]
-    core_line = next((line.split() for line in channel_lines if line.split()[-1].lower() == "bpf_core"), None)
-    if core_line is None:
-        raise BenchError("bpf_channel has no bpf_core")
+    core_line, path, in_channel = core_instance(cells)
     core_ports, core_lines = cells["bpf_core"]
     core_nets = dict(zip(core_ports, core_line[1:-1]))
-    instance = core_line[0]
-
-    def in_channel(net):
-        return net if net in channel_ports else f"xch.{net}"
+    instance = f"{path}.{core_line[0]}"
 
     if any(line.split()[-1].lower() == "ota_bd" for line in core_lines):
         found = _hierarchical_pairs(cells, core_lines, core_nets, instance, in_channel)
     else:
         found = _flat_pairs(core_ports, core_lines, core_nets, instance, in_channel)
-        schematic = subcircuits(schematic_text) | {"bpf_channel": cells["bpf_channel"]}
+        schematic = subcircuits(schematic_text) | {name: cells[name] for name in ("bpf_channel", "bpf_slice")
+                                                   if name in cells}
         if "bpf_core" not in schematic:
             raise BenchError("the schematic has no bpf_core")
         schematic_ports, schematic_lines = schematic["bpf_core"]
@@ -504,8 +548,8 @@ def _hierarchical_pairs(cells, core_lines, core_nets, instance, in_channel):
         nets = dict(zip(ota_ports, words[1:-1]))
         for side, (source, area, device) in sorted(pair.items()):
             well = nets[side]
-            well = in_channel(core_nets[well]) if well in core_nets else f"xch.{instance}.{well}"
-            path = f"xch.{instance}.{words[0]}".lower()
+            well = in_channel(core_nets[well]) if well in core_nets else f"{instance}.{well}"
+            path = f"{instance}.{words[0]}".lower()
             found.append(InputDevice(f"{path}.{source}", well, area, f"{path}.{device}", "ibs"))
     return found
 
@@ -534,9 +578,14 @@ def _flat_pairs(core_ports, core_lines, core_nets, instance, in_channel):
         area = _parameter(words, "as" if net == source else "ad")
         if area is None:
             raise BenchError(f"{words[0]} (well {well}) has no area on its pair-source terminal")
-        found.append(InputDevice(f"xch.{instance}.{net}", in_channel(core_nets[well]), float(area),
-                                 f"xch.{instance}.{words[0]}".lower(), "ibs" if net == source else "ibd"))
+        found.append(InputDevice(f"{instance}.{net}", in_channel(core_nets[well]), float(area),
+                                 f"{instance}.{words[0]}".lower(), "ibs" if net == source else "ibd"))
     return found
+
+
+def channel_levels():
+    """bpf_channel and its slice, the levels above the blocks."""
+    return CHANNEL_PATH.read_text() + SLICE_PATH.read_text()
 
 
 def core_schematic():
@@ -546,7 +595,7 @@ def core_schematic():
 def pnp_lines(corner, collector="0"):
     """Bench-only vertical PNPs: emitter at each input device's source, base at its well, collector at vss."""
     lines = []
-    pairs = input_pair_sources(corner.netlist.read_text(), CHANNEL_PATH.read_text(), core_schematic())
+    pairs = input_pair_sources(corner.netlist.read_text(), channel_levels(), core_schematic())
     for index, device in enumerate(pairs):
         lines.append(f"Xpnp{index} {collector} {device.well} {device.emitter} {PNP} "
                      f"m={device.area / PNP_EMITTER_UM2:.3f}")
@@ -596,7 +645,7 @@ def bench_junction(corner):
     peak = well_swing(corner, 31, 3)
     if not INPUT_PEAK < peak < 0.5:
         raise BenchError(f"the well swing of {peak * 1e3:.1f} mV peak is out of reason")
-    devices = input_pair_sources(corner.netlist.read_text(), CHANNEL_PATH.read_text(), core_schematic())
+    devices = input_pair_sources(corner.netlist.read_text(), channel_levels(), core_schematic())
     lines = ["Vholdbp xch.bp 0 dc 0.75", "Vholdlp xch.lp 0 dc 0.75"]
     for index, device in enumerate(devices):
         lines += [f"Vemit{index} {device.emitter} emit{index} dc 0",

@@ -9,8 +9,9 @@
 .include ../cells/fdac.spice
 .include ../cells/qdac.spice
 .include ../cells/sf_buf.spice
+.include ../cells/slice_kick.spice
 
-* wire_loads comes in with bpf_channel
+* bpf_slice and wire_loads come in with bpf_channel
 .include ../cells/bpf_channel.spice
 
 .param vdd=1.8
@@ -30,10 +31,11 @@ Vf3 f3 0 dc 0
 Vf2 f2 0 dc 0
 Vf1 f1 0 dc 0
 Vf0 f0 0 dc 0
+Vq2 q2 0 dc 0
 Vq1 q1 0 dc {vdd}
 Vq0 q0 0 dc 0
 
-Xch in vcm out iref f4 f3 f2 f1 f0 q1 q0 vdd 0 bpf_channel
+Xch in vcm out iref f4 f3 f2 f1 f0 q2 q1 q0 vdd 0 bpf_channel
 Cload out 0 2p
 
 .control

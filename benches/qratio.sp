@@ -7,13 +7,14 @@ iref vdd iref 5n
 
 xbias iref vnref vcasn vcasp vbuf kick vdd 0 bias_tree
 xfdac vnref vcasn vcasp kick f4 f3 f2 f1 f0 vtail vbn vdd 0 fdac
-xqdac vtail vcasp vcasn kick q1 q0 vtailq vbnq vdd 0 qdac
+xqdac vtail vcasp vcasn kick q2 q1 q0 vtailq vbnq vdd 0 qdac
 
 vf4 f4 0 {vdd}
 vf3 f3 0 0
 vf2 f2 0 0
 vf1 f1 0 0
 vf0 f0 0 0
+vq2 q2 0 0
 vq1 q1 0 0
 vq0 q0 0 0
 
@@ -38,4 +39,19 @@ foreach code 0 1 2 3
   let ratio = i(vqd)/i(vtd)
   echo ratio_q$code = $&ratio
 end
+set low_q3 = $&ratio
+
+* the fifth diode unit switched in
+alter vq2 dc = $supply
+foreach code 0 1 2 3
+  let level = floor($code/2)*$supply
+  alter vq1 dc = $&level
+  let level = ($code - 2*floor($code/2))*$supply
+  alter vq0 dc = $&level
+  op
+  let ratio = i(vqd)/i(vtd)
+  echo ratio_hi_q$code = $&ratio
+end
+let step = ratio/$low_q3
+echo q2_step = $&step
 .endc

@@ -40,7 +40,7 @@ NOISE_CLASSES = {
 }
 BIAS_INSTANCES = ("xbias", "xfdac", "xqdac")
 SOURCE_RESISTORS = ("rin", "rcm")
-CORE_PORTS = ("in", "vcm", "bp", "lp", "vtail", "vtailq", "vcasp", "vbn", "vbnq", "vcasn", "vdd", "vss")
+CORE_PORTS = ("in", "vcm", "bp", "lp", "bp2", "lp2", "vtail", "vtailq", "vcasp", "vbn", "vbnq", "vcasn", "vdd", "vss")
 # ota_bd's devices by name, which give the schematic's count of each class
 OTA_DEVICE_CLASSES = {
     "xmp": "input", "xmn": "input",
@@ -309,7 +309,7 @@ def schematic_counts(ota_text, core_text):
 
 
 def noise_class(device, core):
-    """Class key of one noisy device of the bench, named as ngspice names it (m.xch.xcore.x8.msky130_...)."""
+    """Class key of one noisy device of the bench, named as ngspice names it (m.xch.xslice.xcore.x8.msky130_...)."""
     path = device.split(".")
     if len(path) == 1:
         if device in SOURCE_RESISTORS:
@@ -317,6 +317,11 @@ def noise_class(device, core):
         raise ValueError(f"no class for the bench device {device}")
     if len(path) < 4 or path[1] != "xch":
         raise ValueError(f"no class for {device}")
+    if path[2] == "xslice":
+        # the channel's blocks other than the tree sit one level down, in its slice
+        path = path[:2] + path[3:]
+        if len(path) < 4:
+            raise ValueError(f"no class for {device}")
     block = path[2]
     if block in BIAS_INSTANCES:
         return "bias"

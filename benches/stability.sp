@@ -14,11 +14,11 @@ Channel stability: OTA3's Q-setting loop, and ota_bd in unity feedback on the bp
 Iinj 0 xch.bp dc 0 ac 0
 Vrin rin 0 dc 0.75 ac 0
 Vrout rout 0 dc 0.75
-Xrep3 vcm rin rout xch.vtailq xch.vcasp xch.vbnq xch.vcasn vdd 0 ota_bd
+Xrep3 vcm rin rout xch.xslice.vtailq xch.vcasp xch.xslice.vbnq xch.vcasn vdd 0 ota_bd
 
 * unity-feedback replica on the four kit units of the bp capacitor, which follow the corner
 * The inductor closes the loop at DC and the capacitor feeds the test signal.
-Xunity vcm fb uout xch.vtail xch.vcasp xch.vbn xch.vcasn vdd 0 ota_bd
+Xunity vcm fb uout xch.xslice.vtail xch.vcasp xch.xslice.vbn xch.vcasn vdd 0 ota_bd
 Xcunity0 uout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
 Xcunity1 uout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1
 Xcunity2 uout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.265 m=1 mult=1

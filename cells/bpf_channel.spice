@@ -1,13 +1,7 @@
-* bpf_channel: one band-pass channel at 954 Hz
-.include wire_loads.spice
+* bpf_channel: one band-pass channel at 954 Hz, the bias tree and one slice with the full capacitor
+.include bpf_slice.spice
 
-.subckt bpf_channel in vcm out iref f4 f3 f2 f1 f0 q1 q0 vdd vss
-xbias iref vnref vcasn vcasp vbuf kick vdd vss bias_tree
-xfdac vnref vcasn vcasp kick f4 f3 f2 f1 f0 vtail vbn vdd vss fdac
-xqdac vtail vcasp vcasn kick q1 q0 vtailq vbnq vdd vss qdac
-xcore in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd vss bpf_core
-xbuf bp out vbuf vdd vss sf_buf
-
-* wiring outside the core
-xwires bp out vtail vtailq vbn vbnq vcasn vcasp vbuf vnref kick vss wire_loads
+.subckt bpf_channel in vcm out iref f4 f3 f2 f1 f0 q2 q1 q0 vdd vss
+xbias iref vnref vcasn vcasp vbuf kick0 vdd vss bias_tree
+xslice in vcm out bp lp bp lp vnref kick vcasn vcasp vbuf f4 f3 f2 f1 f0 q2 q1 q0 vdd vss bpf_slice
 .ends bpf_channel

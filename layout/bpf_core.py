@@ -192,9 +192,14 @@ LP_BUS = LOWER_ROW - 22.36 - 2.0
 BP_RISER = 60.0
 LP_RISER = 36.5
 
+
+def column_x(column):
+    return ARRAY_X + column * (22.36 + GAP)
+
+
 units = {}
 for column in range(4):
-    x = ARRAY_X + column * (22.36 + GAP)
+    x = column_x(column)
     for row, top_edge, size in (("upper", UPPER_ROW, C1 if column % 2 == 0 else C2),
                                 ("lower", LOWER_ROW, C2 if column % 2 == 0 else C1)):
         mim(x, top_edge - size[1], *size)
@@ -213,8 +218,16 @@ for column in (1, 3):
     box(MET2, x - 0.76, y - 0.185, x, y + 0.185)
 
 # top plate buses, bp above the array and lp below, with their risers to channel B
-strap(MET4, ARRAY_X + 10.0, BP_BUS, array_right + GAP / 2 + 0.5, BP_BUS)
-strap(MET4, LP_RISER - 0.5, LP_BUS, array_right - 22.36 - GAP / 2 + 0.5, LP_BUS)
+# The right half (C1c, C1d, C2c, C2d) has its own short buses on the same lines, bp2 and lp2, so that a
+# half-C channel that ties them to vss keeps no strapped-out wiring on bp or lp.
+right_gap = column_x(3) + 22.36 + GAP / 2
+left_gap = column_x(3) - GAP / 2
+strap(MET4, ARRAY_X + 10.0, BP_BUS, column_x(1) + 22.36 + GAP / 2 + 0.5, BP_BUS)
+strap(MET4, LP_RISER - 0.5, LP_BUS, column_x(1) - GAP / 2 + 0.5, LP_BUS)
+strap(MET4, column_x(2) + 11.18 - 0.5, BP_BUS, right_gap + 0.5, BP_BUS)
+strap(MET4, column_x(2) + 11.18 - 0.5, LP_BUS, left_gap + 0.5, LP_BUS)
+label(MET4, right_gap, BP_BUS, "bp2")
+label(MET4, left_gap, LP_BUS, "lp2")
 for x, bus_y, net in ((BP_RISER, BP_BUS, "bp"), (LP_RISER, LP_BUS, "lp")):
     y = tracks[net][0]
     strap(MET4, x, bus_y, x, y + 1.1)
@@ -249,14 +262,14 @@ def strap_side(row, column, side, bus_y):
     strap(MET4, gap_x, middle, gap_x, bus_y)
 
 
-strap_up("upper", 0)                        # C1
-strap_up("upper", 2)                        # C1
-strap_side("lower", 1, "right", BP_BUS)     # C1
-strap_side("lower", 3, "right", BP_BUS)     # C1
-strap_down("lower", 0)                      # C2
-strap_down("lower", 2)                      # C2
-strap_side("upper", 1, "left", LP_BUS)      # C2
-strap_side("upper", 3, "left", LP_BUS)      # C2
+strap_up("upper", 0)                        # C1a
+strap_side("lower", 1, "right", BP_BUS)     # C1b
+strap_up("upper", 2)                        # C1c
+strap_side("lower", 3, "right", BP_BUS)     # C1d
+strap_side("upper", 1, "left", LP_BUS)      # C2a
+strap_down("lower", 0)                      # C2b
+strap_side("upper", 3, "left", LP_BUS)      # C2c
+strap_down("lower", 2)                      # C2d
 
 draw_tracks()
 write(sys.argv[1])

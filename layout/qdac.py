@@ -1,4 +1,4 @@
-"""Layout of qdac: twelve self-cascoded NMOS cells in one row, switches and inverters at its end, PMOS copies above."""
+"""Layout of qdac: nine self-cascoded NMOS cells in one row, switches and inverters at its end, PMOS copies above."""
 
 import sys
 
@@ -13,13 +13,13 @@ Y_PTAP = 3.6
 Y_N = 4.41           # NMOS row
 Y_MID = Y_N + 5.0    # mid-node strap inside each cell
 Y_B = 16.0           # channel B, between the rows
-Y_P = 23.8           # PMOS row, gates below it
+Y_P = 24.6           # PMOS row, gates below it
 Y_NTAP = Y_P + 4.4
 PITCH = 0.8
 
 tracks = Tracks()
 for base, names in ((Y_LOW, ("qdlsw", "qcsw", "qbsw", "vtailq_low")),
-                    (Y_B, ("q0b", "q1b", "vtailq", "vbnq", "qinx", "qdx", "qsx", "vcasp", "vtail"))):
+                    (Y_B, ("q0b", "q1b", "q2b", "vtailq", "vbnq", "qinx", "qdc5", "qsx", "vcasp", "vtail"))):
     for n, name in enumerate(names):
         tracks[name] = (round(base + n * PITCH, 3), [])
 
@@ -44,8 +44,8 @@ CELL_PITCH = 30.5    # diffusion gap 0.8, so that the nsdm edges keep 0.38 apart
 FINGER_PITCH = 2.28
 
 # symmetric about the row's centre, so a linear gradient cancels in the diode and in legs a and c; the single
-# cells b and l take the two middle places
-ORDER = ("dummy", "diode", "a", "diode", "c", "diode", "b", "l", "diode", "c", "diode", "a", "diode", "dummy")
+# cells b and l sit either side of the middle diode cell
+ORDER = ("dummy", "diode", "a", "c", "b", "diode", "l", "c", "a", "diode", "dummy")
 LEG_TRACK = {"a": "vtailq_low", "b": "qbsw", "c": "qcsw", "l": "qdlsw"}
 
 
@@ -108,8 +108,8 @@ for switch in (switch_b, switch_c, switch_lb):
 drop(switch_lb[2], switch_lb[3], "q1b", 0.29)
 
 # inverters, each PMOS straight over its NMOS so that gate and drain straps run up together
-INVERTERS = (END + 12.2, END + 15.2)
-for x, bit, complement in ((INVERTERS[0], "q0", "q0b"), (INVERTERS[1], "q1", "q1b")):
+INVERTERS = (END + 12.2, END + 15.2, END + 18.2)
+for x, bit, complement in zip(INVERTERS, ("q0", "q1", "q2"), ("q0b", "q1b", "q2b")):
     n_source, n_drain, n_gate, n_head = mos(x, Y_N, 0.42, 1, "n")
     p_source, p_drain, p_gate, p_head = mos(x, Y_P, 1, 1, "p", gate="bottom")
     to_ptap(n_source)
@@ -120,7 +120,7 @@ for x, bit, complement in ((INVERTERS[0], "q0", "q0b"), (INVERTERS[1], "q1", "q1
     tracks[complement][1].append(n_drain)
     label(MET1, n_gate, Y_N + 8.0, bit)
 
-SINK_X = END + 18.2
+SINK_X = END + 21.2
 sink_source, sink_drain, sink_gate, sink_head = mos(SINK_X, Y_N, 1.64, 20, "n")
 casc_source, casc_drain, casc_gate, casc_head = mos(SINK_X + 21.38, Y_N, 2, 2, "n")
 to_ptap(sink_source)
@@ -134,10 +134,14 @@ row_right = SINK_X + 21.38 + 2.29
 tap(0.4, Y_PTAP, row_right + 0.4, Y_PTAP + 0.41, "p")
 
 
-# PMOS row in one vdd well; the tail copies and vtailq diodes are interleaved as qin, qd, qd, qin
-P_LEFT = END - 128.0
-PMOS = (("kick", 1, 10), ("qincasc", 2, 2), ("qin1", 4, 20), ("qdiode1", 4, 19.4), ("qdiode2", 4, 19.4),
-        ("qin2", 4, 20), ("qscopy", 4, 20), ("qdcasc", 2, 2), ("qsccasc", 2, 2))
+# PMOS row in one vdd well
+# qin's two units at the ends and the vtailq diode's five stacks between them, the switched one in the middle,
+# so the four always-on units, the fifth and the tail copy share one centre
+PMOS = [("kick", 1, 10), ("qincasc", 2, 2), ("qin1", 4, 20)]
+for k in (1, 2, 5, 3, 4):
+    PMOS += [(f"qdiode{k}", 4, 19.5), (f"qdcasc{k}", 2, 2)]
+PMOS += [("qin2", 4, 20), ("qscopy", 4, 20), ("qsccasc", 2, 2), ("qd5sw", 1, 1)]
+P_LEFT = END - sum(length + 1.38 for _, _, length in PMOS)
 
 pmos = {}
 x = P_LEFT
@@ -146,18 +150,24 @@ for name, width, length in PMOS:
     x += length + 1.38
 
 # sources at vdd go up into the tap row; the rest go down to channel B or, for qin, to the cells' gate strap
-for name in ("kick", "qin1", "qdiode1", "qdiode2", "qin2", "qscopy"):
+for name in ("kick", "qin1", "qin2", "qscopy") + tuple(f"qdiode{k}" for k in range(1, 6)):
     source, _, _, _, width = pmos[name]
     to_ntap(source, Y_P + width)
 for name in ("kick", "qincasc"):
     drain = pmos[name][1]
     strap(MET1, drain, Y_P + 0.2, drain, Y_GATE)
 
-for name, source, drain, gate in (("qincasc", "qinx", None, "vcasp"),
-                                  ("qin1", None, "qinx", "vtail"), ("qin2", None, "qinx", "vtail"),
-                                  ("qdiode1", None, "qdx", "vtailq"), ("qdiode2", None, "qdx", "vtailq"),
-                                  ("qscopy", None, "qsx", "vtailq"),
-                                  ("qdcasc", "qdx", "vtailq", "vcasp"), ("qsccasc", "qsx", "vbnq", "vcasp")):
+# each diode unit's drain joins its own cascode beside it
+for k in range(1, 6):
+    drain, source = pmos[f"qdiode{k}"][1], pmos[f"qdcasc{k}"][0]
+    box(MET1, drain - 0.115, Y_P + 0.5, source + 0.115, Y_P + 1.2)
+
+CONNECTIONS = [("qincasc", "qinx", None, "vcasp"), ("qin1", None, "qinx", "vtail"), ("qin2", None, "qinx", "vtail"),
+               ("qscopy", None, "qsx", "vtailq"), ("qsccasc", "qsx", "vbnq", "vcasp"),
+               ("qd5sw", "qdc5", "vtailq", "q2b")]
+for k in range(1, 6):
+    CONNECTIONS += [(f"qdiode{k}", None, None, "vtailq"), (f"qdcasc{k}", None, "qdc5" if k == 5 else "vtailq", "vcasp")]
+for name, source, drain, gate in CONNECTIONS:
     s, d, g, head, _ = pmos[name]
     if source:
         drop(s, Y_P + 0.2, source)
@@ -169,7 +179,7 @@ kick_gate, kick_head = pmos["kick"][2], pmos["kick"][3]
 strap(MET1, kick_gate, kick_head, kick_gate, kick_head - 1.5, 0.29)
 label(MET1, kick_gate, kick_head - 1.2, "kick")
 
-well_right = INVERTERS[1] + 1.29 + 0.6
+well_right = INVERTERS[-1] + 1.29 + 0.6
 box(NWELL, P_LEFT - 1.0, Y_P - 1.0, well_right, Y_NTAP + 0.41 + 0.4)
 tap(P_LEFT - 0.6, Y_NTAP, well_right - 0.4, Y_NTAP + 0.41, "n", metal=True)
 label(MET1, P_LEFT, Y_NTAP + 0.205, "vdd")

@@ -13,14 +13,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-CHANNEL = (ROOT / "cells" / "bpf_channel.spice").read_text()
+CHANNEL = channel.channel_levels()
 PAIRS = (CASES / "pair_netlist.spice").read_text()
 FLAT = (CASES / "flat_core_netlist.spice").read_text()
 
 
 def test_code_levels_place_each_bit():
     levels = channel.code_levels(16, 2, 1.8)
-    assert levels == {"f4": 1.8, "f3": 0, "f2": 0, "f1": 0, "f0": 0, "q1": 1.8, "q0": 0}
+    assert levels == {"f4": 1.8, "f3": 0, "f2": 0, "f1": 0, "f0": 0, "q2": 0, "q1": 1.8, "q0": 0}
     levels = channel.code_levels(9, 1, 1.62)
     assert (levels["f4"], levels["f3"], levels["f2"], levels["f1"], levels["f0"]) == (0, 1.62, 0, 0, 1.62)
     assert (levels["q1"], levels["q0"]) == (0, 1.62)
@@ -36,14 +36,32 @@ def test_pnps_land_on_the_pair_sources():
     found = channel.input_pair_sources(PAIRS, CHANNEL, PAIRS)
     assert len(found) == 8
     places = [(device.emitter, device.well, device.area) for device in found]
-    assert ("xch.xcore.xota1.sp", "in", 1.16) in places
-    assert ("xch.xcore.xota1.sn", "vcm", 2.32) in places
-    assert ("xch.xcore.xota3.sn", "xch.bp", 2.32) in places
-    assert ("xch.xcore.xota4.sn", "xch.lp", 2.32) in places
-    assert ("xch.xcore.xota2.sp", "xch.bp", 1.16) in places
+    assert ("xch.xslice.xcore.xota1.sp", "in", 1.16) in places
+    assert ("xch.xslice.xcore.xota1.sn", "vcm", 2.32) in places
+    assert ("xch.xslice.xcore.xota3.sn", "xch.bp", 2.32) in places
+    assert ("xch.xslice.xcore.xota4.sn", "xch.lp", 2.32) in places
+    assert ("xch.xslice.xcore.xota2.sp", "xch.bp", 1.16) in places
     first = next(device for device in found if device.well == "in")
-    assert first.device == "xch.xcore.xota1.xinp"
-    assert first.probe(first.junction) == "@m.xch.xcore.xota1.xinp.msky130_fd_pr__pfet_01v8[ibs]"
+    assert first.device == "xch.xslice.xcore.xota1.xinp"
+    assert first.probe(first.junction) == "@m.xch.xslice.xcore.xota1.xinp.msky130_fd_pr__pfet_01v8[ibs]"
+
+
+def test_pnps_land_on_a_core_placed_in_the_channel_itself():
+    direct = """.subckt bpf_channel in vcm out iref vdd vss
+xbias iref vnref vcasn vcasp vbuf kick vdd vss bias_tree
+xcore in vcm bp lp bp lp vtail vtailq vcasp vbn vbnq vcasn vdd vss bpf_core
+.ends bpf_channel
+"""
+    found = channel.input_pair_sources(PAIRS, direct, PAIRS)
+    places = [(device.emitter, device.well) for device in found]
+    assert ("xch.xcore.xota1.sp", "in") in places
+    assert ("xch.xcore.xota3.sn", "xch.bp") in places
+
+
+def test_pnps_fail_when_the_channel_has_no_core():
+    empty = ".subckt bpf_channel in vcm out iref vdd vss\nxbias iref vnref vdd vss bias_tree\n.ends bpf_channel\n"
+    with pytest.raises(channel.BenchError, match="no bpf_core"):
+        channel.input_pair_sources(PAIRS, empty, PAIRS)
 
 
 def test_pnps_fail_when_ota_bd_is_missing():
@@ -69,14 +87,14 @@ def test_pnps_land_on_a_flat_core():
     found = channel.input_pair_sources(FLAT, CHANNEL, PAIRS)
     assert len(found) == 8
     places = [(device.emitter, device.well, device.area) for device in found]
-    assert ("xch.xcore.xota1_source", "in", 2.9) in places
-    assert ("xch.xcore.xota1_source", "vcm", 2.9) in places
-    assert ("xch.xcore.xota4_source", "xch.lp", 3.5) in places
+    assert ("xch.xslice.xcore.xota1_source", "in", 2.9) in places
+    assert ("xch.xslice.xcore.xota1_source", "vcm", 2.9) in places
+    assert ("xch.xslice.xcore.xota4_source", "xch.lp", 3.5) in places
     # drain and source swapped: the shared terminal, its area and its junction still win
-    swapped = next(device for device in found if device.device == "xch.xcore.x3")
+    swapped = next(device for device in found if device.device == "xch.xslice.xcore.x3")
     assert (swapped.emitter, swapped.well, swapped.area, swapped.junction) == \
-        ("xch.xcore.xota2_source", "vcm", 3.1, "ibd")
-    assert next(device for device in found if device.device == "xch.xcore.x2").junction == "ibs"
+        ("xch.xslice.xcore.xota2_source", "vcm", 3.1, "ibd")
+    assert next(device for device in found if device.device == "xch.xslice.xcore.x2").junction == "ibs"
     assert sorted(device.well for device in found) == sorted(device.well for device in
                                                              channel.input_pair_sources(PAIRS, CHANNEL, PAIRS))
 

@@ -1,7 +1,7 @@
 * Hand-written flat netlist of the core, in the form of the extraction, for the PNP placement tests
 * Pair-source areas differ by OTA so that a swapped terminal shows. X3 and X7 have drain and source
 * the other way round, as an extraction may give them.
-.subckt bpf_core in vcm bp lp vtail vtailq vcasp vbn vbnq vcasn vdd vss
+.subckt bpf_core in vcm bp lp bp2 lp2 vtail vtailq vcasp vbn vbnq vcasn vdd vss
 X0 xota1_foldp vss xota1_source in sky130_fd_pr__pfet_01v8 ad=1.5 pd=20.58 as=2.9 ps=20.58 w=10 l=1
 X1 xota1_foldn vss xota1_source vcm sky130_fd_pr__pfet_01v8 ad=1.5 pd=20.58 as=2.9 ps=20.58 w=10 l=1
 X2 xota2_foldp vss xota2_source bp sky130_fd_pr__pfet_01v8 ad=1.5 pd=20.58 as=3.1 ps=20.58 w=10 l=1

@@ -6,7 +6,7 @@ xinp fold1 vss sp inp sky130_fd_pr__pfet_01v8 w=4 l=4
 + as=1.16 ad=1.16 ps=8.58 pd=8.58
 xinn fold2 vss sn inn sky130_fd_pr__pfet_01v8 w=4 l=4 as=2.32 ad=1.16 ps=8.58 pd=8.58
 .ends ota_bd
-.subckt bpf_core in vcm bp lp vtail vtailq vcasp vbn vcasn vdd vss
+.subckt bpf_core in vcm bp lp bp2 lp2 vtail vtailq vcasp vbn vcasn vdd vss
 xota1 in vcm bp vtail vcasp vbn vcasn vdd vss ota_bd
 xota2 bp vcm lp vtail vcasp vbn vcasn vdd vss ota_bd
 xota3 vcm bp bp vtailq vcasp vbn vcasn vdd vss ota_bd
