@@ -12,9 +12,12 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf slice_kick
 # every drawn block on its own, then the channel and the junction condition
 CONFIGS := $(LAYOUT_CELLS:bpf_core=core) channel junction
+# The bank runs beside them on four cores, since each of its netlists takes about 4.5 GB in ngspice
+BANK_JOBS := 4
+OTHER_JOBS := 4
 
 .PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
-	trim-table plots clean
+	trim-table bank bank-tables plots clean
 
 typical: setup
 	@for bench in $(ROW_BENCHES); do $(SIGNOFF) sim signoff/channel.toml $$bench --corner typical || exit 1; done
@@ -92,6 +95,15 @@ build/gds/%.gds: layout/%.py layout/primitives.py cells/%.spice
 trim-table: setup
 	$(PYTHON) model/make_trim_table.py
 
+# The bank of twelve at the typical corner, and each channel's trim table from the bank at all 32 codes
+BANK_BENCHES := trim trimmed dac_ch01 dac_ch12 thd_a thd_b thd_c thd_d startup
+
+bank: setup layout
+	@for bench in $(BANK_BENCHES); do $(SIGNOFF) sim signoff/bank.toml $$bench --corner typical -j 1 || exit 1; done
+
+bank-tables: setup layout
+	$(PYTHON) model/make_trim_table.py --bank
+
 # The datasheet's plots, each from its own runs in build/plots; doc/plots/README.md names them
 plots: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -99,7 +111,11 @@ plots: setup layout
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
+	@mkdir -p build; status=0; \
+	  { start=$$(date +%s); $(SIGNOFF) run signoff/bank.toml -j $(BANK_JOBS); code=$$?; \
+	    echo "bank wall time: $$(( $$(date +%s) - start )) s"; exit $$code; } > build/bank_run.log 2>&1 & bank=$$!; \
+	  for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j $(OTHER_JOBS) || status=1; done; \
+	  wait $$bank || status=1; cat build/bank_run.log; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 setup:

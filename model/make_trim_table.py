@@ -1,4 +1,5 @@
-"""Write model/trim_table.csv from the typical run of the codes bench."""
+"""Write model/trim_table.csv from the typical run of the channel's codes bench, or with --bank one table per
+channel under model/bank_trim/ from the typical run of the bank at all 32 codes."""
 
 import argparse
 import math
@@ -15,6 +16,9 @@ from model.trim import CODES, REFERENCE_CODE, TABLE_PATH, check_table
 ROOT = Path(__file__).resolve().parents[1]
 RUN_DIR = Path("build/trim_table")
 COMMAND = ["signoff", "sim", "signoff/channel.toml", "codes", "--corner", "typical", "--out", str(RUN_DIR)]
+BANK_RUN_DIR = Path("build/bank_trim_tables")
+BANK_COMMAND = ["signoff", "sim", "benches/bank_tables.toml", "table", "--corner", "typical", "--out", str(BANK_RUN_DIR)]
+BANK_FIGURE = re.compile(r"^f0_ch(\d+)_k(\d+)\s*=\s*(\S+)$")
 STEP = 0.03
 COARSE_GAIN = (1 + STEP) * (1 + 7 * STEP)
 
@@ -59,6 +63,34 @@ def parse_codes(text, source):
     return [values[code] for code in range(CODES)]
 
 
+def parse_bank_codes(text, channels, source):
+    """{channel: its 32 centre frequencies} from 'f0_chNN_kMM = value' lines of the bank's codes bench log."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = BANK_FIGURE.match(line.strip())
+        if not match:
+            if line.strip().startswith("f0_ch"):
+                raise ValueError(f"{source}:{number}: cannot parse {line.strip()!r}")
+            continue
+        channel, code = int(match.group(1)), int(match.group(2))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise ValueError(f"{source}:{number}: not a number: {match.group(3)!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{source}:{number}: f0 must be a positive frequency, got {value!r}")
+        if channel not in channels or code >= CODES:
+            raise ValueError(f"{source}:{number}: no channel {channel} or code {code} in the bank")
+        if (channel, code) in values:
+            raise ValueError(f"{source}:{number}: channel {channel} code {code} given twice")
+        values[channel, code] = value
+    missing = [f"{channel}/{code}" for channel in channels for code in range(CODES) if (channel, code) not in values]
+    if missing:
+        raise ValueError(f"{source}: missing f0 at channel/code {', '.join(missing[:8])}"
+                         f"{' and more' if len(missing) > 8 else ''}")
+    return {channel: [values[channel, code] for code in range(CODES)] for channel in channels}
+
+
 def nominal_ratios():
     return [COARSE_GAIN ** (code // 8 - 2) * (1 + (code % 8) * STEP) for code in range(CODES)]
 
@@ -69,17 +101,32 @@ def measured_ratios(frequencies, source):
     return check_table(ratios, source)
 
 
-def run_bench():
-    result = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
+def run_bench(command=COMMAND, run_dir=RUN_DIR, bench="codes"):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise ValueError(f"'{' '.join(COMMAND)}' exited with {result.returncode}:\n"
+        raise ValueError(f"'{' '.join(command)}' exited with {result.returncode}:\n"
                          f"{result.stdout}{result.stderr}")
 
     # signoff sim cuts long lists short and rounds to five digits, so read the command log
-    logs = sorted((ROOT / RUN_DIR).glob("spec/codes/*/command.log"))
+    logs = sorted((ROOT / run_dir).glob(f"spec/{bench}/*/command.log"))
     if len(logs) != 1:
-        raise ValueError(f"expected one command.log under {RUN_DIR}/spec/codes, found {len(logs)}")
+        raise ValueError(f"expected one command.log under {run_dir}/spec/{bench}, found {len(logs)}")
     return logs[0]
+
+
+def write_bank_tables(log, origin):
+    from model import bank
+
+    numbers = [ch.number for ch in bank.CHANNELS]
+    frequencies = parse_bank_codes(log.read_text(errors="replace"), numbers, str(log))
+    bank.TABLES.mkdir(exist_ok=True)
+    for ch in bank.CHANNELS:
+        found = frequencies[ch.number]
+        ratios = measured_ratios(found, f"{log}, channel {ch.number}")
+        note = (f"Channel {ch.number}, centre {ch.centre_hz:g} Hz, Q code {ch.qcode}; "
+                f"f0 at code {REFERENCE_CODE} on that run: {found[REFERENCE_CODE]:.6g} Hz")
+        write_table(ch.table_path, ratios, origin, note)
+        print(f"wrote {ch.table_path.relative_to(ROOT)}")
 
 
 def write_table(path, ratios, origin, note=None):
@@ -96,10 +143,23 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--from-log", metavar="FILE", help="parse a saved signoff sim output or command.log")
     source.add_argument("--nominal", action="store_true", help="use the nominal DAC law")
+    parser.add_argument("--bank", action="store_true", help="write every channel's table of the bank")
     parser.add_argument("--output", default=str(TABLE_PATH), help="table to write")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.bank:
+            if arguments.nominal:
+                raise ValueError("the bank's tables come from its codes bench, never from the nominal law")
+            if arguments.from_log:
+                log, origin = Path(arguments.from_log), f"the saved output {arguments.from_log}"
+            else:
+                log = run_bench(BANK_COMMAND, BANK_RUN_DIR, "table")
+                origin = f"'{' '.join(BANK_COMMAND[:6])}' (typical transistor run)"
+            if not log.is_file():
+                raise ValueError(f"log not found: {log}")
+            write_bank_tables(log, origin)
+            return 0
         if arguments.nominal:
             ratios = check_table(nominal_ratios(), "nominal law")
             origin = f"the nominal DAC law G^(c-2) (1 + n s), s = {STEP}, G = (1+s)(1+7s)"

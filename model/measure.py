@@ -413,13 +413,31 @@ def read_dac_file(path):
     return np.array(currents)
 
 
+def boundary_steps(gm, boundaries=(8, 16, 24)):
+    """Step in percent of an OTA's Gm across each coarse boundary, from the code below it."""
+    gm = _vector("gm", gm)
+    if gm.size != DAC_CODES:
+        raise ValueError(f"expected {DAC_CODES} values of Gm, got {gm.size}")
+    if np.any(gm <= 0):
+        raise ValueError("Gm must be positive at every code")
+    return {code: float(100 * (gm[code] / gm[code - 1] - 1)) for code in boundaries}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) != 3 or argv[0] != "dac_steps":
-            raise ValueError("usage: python3 -m model.measure dac_steps CURRENTS GM")
+        if len(argv) == 5 and argv[3] == "--table":
+            table_path = argv[4]
+        elif len(argv) == 3:
+            table_path = trim.TABLE_PATH
+        else:
+            raise ValueError("usage: python3 -m model.measure dac_steps CURRENTS GM [--table FILE]")
+        if argv[0] != "dac_steps":
+            raise ValueError(f"no such measurement {argv[0]!r}")
         steps = dac_steps(read_dac_file(argv[1]))
-        errors = dac_ratio_errors(read_dac_file(argv[2]), trim.load_table())
+        gm = read_dac_file(argv[2])
+        errors = dac_ratio_errors(gm, trim.load_table(table_path))
+        boundaries = boundary_steps(gm)
     except (ValueError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
@@ -427,6 +445,10 @@ def main(argv=None):
     print(f"step_min_pct = {steps.step_min_pct:.6g}")
     for code, error in errors.items():
         print(f"ratio_error_k{code:02d}_pct = {error:.6g}")
+    for code, step in boundaries.items():
+        print(f"boundary_step_k{code:02d}_pct = {step:.6g}")
+    print(f"boundary_step_min_pct = {min(boundaries.values()):.6g}")
+    print(f"boundary_step_max_pct = {max(boundaries.values()):.6g}")
     return 0
 
 

@@ -91,17 +91,26 @@ def code_bits(code):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
+        target = TARGET_HZ
         if len(argv) == 1:
             table_path = TABLE_PATH
         elif len(argv) == 3 and argv[1] == "--table":
             table_path = argv[2]
+        elif len(argv) == 3 and argv[1] == "--channel":
+            from model import bank
+
+            try:
+                channel = bank.channel(int(argv[2]))
+            except ValueError:
+                raise ValueError(f"no channel {argv[2]!r} in the bank") from None
+            table_path, target = channel.table_path, channel.centre_hz
         else:
-            raise ValueError("usage: python3 -m model.trim F16_HZ [--table FILE]")
+            raise ValueError("usage: python3 -m model.trim F16_HZ [--table FILE | --channel N]")
         try:
             f16 = float(argv[0])
         except ValueError:
             raise ValueError(f"F16_HZ must be a number, got {argv[0]!r}") from None
-        code = pick_code(f16, load_table(table_path))
+        code = pick_code(f16, load_table(table_path), target)
     except (ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -430,10 +430,47 @@ def test_dac_steps_command(tmp_path):
     result = run_measure("dac_steps", str(path), str(gm))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["step_max_pct", "step_min_pct", "ratio_error_k00_pct",
-                                                        "ratio_error_k31_pct"]
+    assert [line.split(" = ")[0] for line in lines] == [
+        "step_max_pct", "step_min_pct", "ratio_error_k00_pct", "ratio_error_k31_pct", "boundary_step_k08_pct",
+        "boundary_step_k16_pct", "boundary_step_k24_pct", "boundary_step_min_pct", "boundary_step_max_pct"]
     values = [float(line.split(" = ")[1]) for line in lines]
-    assert values == pytest.approx([4.0, 1.0, 1.0, -2.0], rel=1e-5)
+    table = trim.load_table()
+    boundaries = [100 * (table[code] / table[code - 1] - 1) for code in (8, 16, 24)]
+    assert values == pytest.approx([4.0, 1.0, 1.0, -2.0, *boundaries, min(boundaries), max(boundaries)], rel=1e-5)
+
+
+def test_boundary_steps_known_answer():
+    gm = np.array([1.03 ** code for code in range(32)])
+    gm[8:] *= 1.02
+    gm[16:] /= 1.05
+    steps = measure.boundary_steps(gm)
+    assert steps[8] == pytest.approx(100 * (1.03 * 1.02 - 1))
+    assert steps[16] == pytest.approx(100 * (1.03 / 1.05 - 1))
+    assert steps[24] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("gm", [np.ones(31), np.r_[np.ones(31), 0.0], np.r_[np.ones(31), np.nan]])
+def test_boundary_steps_refuse_a_bad_record(gm):
+    with pytest.raises(ValueError):
+        measure.boundary_steps(gm)
+
+
+def test_dac_steps_command_reads_the_table_it_is_given(tmp_path):
+    table = tmp_path / "table.csv"
+    ratios = [1.02 ** (code - 16) for code in range(32)]
+    table.write_text("code,ratio\n" + "".join(f"{code},{ratio:.9f}\n" for code, ratio in enumerate(ratios)))
+    currents = tmp_path / "dac.txt"
+    currents.write_text("".join(f"{code} {1e-9 * ratio:.9e}\n" for code, ratio in enumerate(ratios)))
+    gm = tmp_path / "gm.txt"
+    gm.write_text("".join(f"{code} {1e-9 * ratio * (1.01 if code == 0 else 1):.9e}\n"
+                          for code, ratio in enumerate(ratios)))
+    result = run_measure("dac_steps", str(currents), str(gm), "--table", str(table))
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["ratio_error_k00_pct"]) == pytest.approx(1.0, rel=1e-4)
+    assert float(values["ratio_error_k31_pct"]) == pytest.approx(0.0, abs=1e-5)
+    missing = run_measure("dac_steps", str(currents), str(gm), "--table", str(tmp_path / "none.csv"))
+    assert missing.returncode != 0 and "not found" in missing.stderr
 
 
 @pytest.mark.parametrize("fault", ["short", "order", "garbled", "header", "blank", "zero", "missing", "usage",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import make_trim_table, trim
+from model import bank, make_trim_table, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -200,7 +200,18 @@ def test_trim_command():
     assert result.stdout == "code = 16\n"
 
 
-@pytest.mark.parametrize("arguments", [[], ["abc"], ["-5"], ["5000"], ["100"], ["954", "--table"], ["954", "--table", "absent.csv"]])
+def test_trim_command_for_a_channel_of_the_bank(capsys):
+    table = trim.load_table(bank.channel(9).table_path)
+    reading = 2381.0 / table[20]
+    assert trim.main([f"{reading:.4f}", "--channel", "9"]) == 0
+    assert capsys.readouterr().out == "code = 20\n"
+    # the same reading against channel 6's centre picks another code
+    assert trim.main([f"{reading:.4f}", "--channel", "6"]) == 1
+    assert "cannot be trimmed to 954" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [[], ["abc"], ["-5"], ["5000"], ["100"], ["954", "--table"], ["954", "--table", "absent.csv"],
+                                       ["954", "--channel", "13"], ["954", "--channel", "x"], ["954", "--channel"]])
 def test_trim_command_fails(capsys, arguments):
     assert trim.main(arguments) == 1
     output = capsys.readouterr()
@@ -264,3 +275,39 @@ def test_nominal_table(tmp_path):
     assert make_trim_table.main(["--nominal", "--output", str(path)]) == 0
     assert "nominal DAC law" in path.read_text().splitlines()[0]
     assert trim.load_table(path) == pytest.approx(make_trim_table.nominal_ratios(), rel=1e-8)
+
+
+def bank_log(values):
+    return "".join(f"f0_ch{channel:02d}_k{code:02d} = {value}\n" for (channel, code), value in values.items())
+
+
+def test_bank_tables_parse_every_channel():
+    values = {(channel, code): 100.0 * channel * 1.03 ** code for channel in (1, 2) for code in range(32)}
+    found = make_trim_table.parse_bank_codes("other = 1\n" + bank_log(values), [1, 2], "case")
+    assert found[2][16] == pytest.approx(200.0 * 1.03 ** 16)
+    assert len(found[1]) == 32
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("f0_ch02_k05 = ", "f0_ch02_k05 = x"), "not a number|cannot parse"),
+    (lambda text: text.replace("f0_ch01_k31", "f0_ch01_k30"), "given twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "ch02_k07" not in line), "missing f0 at channel/code 2/7"),
+    (lambda text: text + "f0_ch03_k01 = 5\n", "no channel 3"),
+    (lambda text: text.replace("f0_ch01_k04 = ", "f0_ch01_k04 = -"), "positive"),
+])
+def test_bank_tables_refuse_a_bad_log(change, message):
+    values = {(channel, code): 100.0 * channel * 1.03 ** code for channel in (1, 2) for code in range(32)}
+    with pytest.raises(ValueError, match=message):
+        make_trim_table.parse_bank_codes(change(bank_log(values)), [1, 2], "case")
+
+
+def test_bank_tables_are_never_nominal(capsys):
+    assert make_trim_table.main(["--bank", "--nominal"]) == 1
+    assert "never from the nominal law" in capsys.readouterr().err
+
+
+def test_committed_bank_tables_load():
+    for ch in bank.CHANNELS:
+        table = ch.table()
+        assert table[16] == 1.0 and table[0] < 0.8 < 1.3 < table[31]
+        assert f"Channel {ch.number}," in ch.table_path.read_text().splitlines()[1]
