@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn up. Each finding below was wo
 failing case against the plan and the kit. The table keeps the case, its severity, what was done about it
 and the row, bench or test that now covers it. Rows named as ``channel:ROW`` are rows of
 ``signoff/channel.toml`` (the locked ones come from ``signoff/channel.limits.toml``), and benches are those
-of the same file.
+of the same file. R27 to R36 came from the review of the bank of twelve channels, and their rows,
+``bank:ROW``, are the project's own in ``signoff/bank.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +223,77 @@ of the same file.
        model bench put the smallest boundary step at 1.84 % (fast_hot), so the s cells were widened from
        W=7.69 to W=7.9, which brought it to 2.38 % (doc/notes/fdac-coarse-finger-counts.md).
      - ``channel:model_boundary_step_min`` and ``channel:model_boundary_step_max`` on the extracted fdac
+   * - R27
+     - One kick node cannot start twelve slices. Thirty-seven W=1 L=10 kick gates against one 1.8 pF
+       capacitor leave it near 0.47 V at ss, 0 C, 1.62 V, and cref then charges from its own sub-nanoamp copy
+       (about 22 ms in channel 6, 170 ms in channel 1).
+     - Serious
+     - Every slice has its own kick, the drawn block slice_kick (a copy of the buffer diode charging a
+       32 x 32 um MIM), and its node also kicks the slice's diode in bank_ref. The start-up bench prints each
+       kick node at the end of the ramp.
+     - ``bank:bank_startup`` and ``bank:bank_startup_offset`` at five corners (bench ``startup``, which prints
+       kick_v of every channel), ``slice_kick:kick_held_low`` on the extracted block
+   * - R28
+     - The current scales assumed that the half strap leaves 0.535 of the capacitance and that kb holds
+       from 7.7 to 23 nA, which would put channel 12 near 0.86 of its centre.
+     - Serious
+     - bank_ref's leg units and cell counts were set by simulation of the bank at typical
+       (doc/notes/core-half-strap.md: the half strap leaves 0.511). Channel 1 keeps fewer cells than its centre
+       asks for (doc/notes/bank-channel-1-fine-stage.md).
+     - ``bank:bank_reach_low``, ``bank:bank_reach_high``, ``bank:bank_centring_high`` and
+       ``bank:bank_centring_low`` (bench ``trim``); channel 1's misses stand in ``signoff/pending``
+   * - R29
+     - One trim table cannot serve fine stages from about 0.1 to 3.6 nA, because the s cells drift against the
+       unit leg as the current falls.
+     - Serious
+     - Each channel has its own table under model/bank_trim/, written by ``model/make_trim_table.py --bank`` from
+       the typical bank run at all 32 codes, and the trim takes the channel's centre and table. The dac deck
+       runs fed from channel 1's and channel 12's reference lines. In channel 1 the drift was about four times
+       the plan's estimate (doc/notes/bank-channel-1-fine-stage.md).
+     - ``bank:bank_f0_trimmed_high``, ``bank:bank_f0_trimmed_low``, ``bank:bank_trim_refused``, and the
+       ``bank:bank_dac_ch01_*`` and ``bank:bank_dac_ch12_*`` rows (benches ``dac_ch01`` and ``dac_ch12``)
+   * - R30
+     - At sf, 70 C, 1.98 V the bank would draw about 880 nA (1.74 uW), and a power-down that keeps the fine
+       stage, cref and the bank_ref leg running would draw 4 % of channel 6's current and 14 % of channel 1's.
+     - Serious
+     - The bank's power is held to 1.5 uW at typical and its supply current to 900 nA at every corner. The
+       power-down comes with the next step of the bank.
+     - ``bank:bank_power`` and ``bank:bank_supply_current`` (bench ``trim``); the power-down rows are not
+       built yet
+   * - R31
+     - THD on the whole bank costs about two CPU-hours a run.
+     - Serious
+     - THD runs each channel alone on bias_tree, bank_ref and its slice, three channels a bench.
+     - ``bank:bank_thd_channels_1_to_3`` to ``bank:bank_thd_channels_10_to_12`` (benches ``thd_a`` to
+       ``thd_d``) and the wall time that ``.ci/run`` prints
+   * - R32
+     - The isolation reference would run at channel 6's current if it were bpf_channel.
+     - Minor
+     - The reference is bias_tree, bank_ref and the one slice at the same codes, with the bank's wiring.
+     - ``bank:bank_isolation`` (bench ``trim``)
+   * - R33
+     - A one-unit bank_ref leg gives about 3.8 % sigma on a_k.
+     - Minor
+     - Legs of two or three units where the cell count stays small (channels 4 and 6 to 12). Channels 1, 2, 3
+       and 5 keep one unit, because two would double their diodes' 104, 52, 30 and 13 cells.
+     - ``bank:bank_reach_low`` and ``bank:bank_reach_high``; the bank's mismatch run comes with the next step
+   * - R34
+     - Half a tail unit cannot be drawn, and width copies do not scale.
+     - Minor
+     - qdac's vtailq diode is four tail units (W=4 L=19.5) and q2 switches a fifth of the same size in through
+       its own cascode, so every ratio falls to 0.7995 of its q2-low value. Units of W=2 were tried first and
+       carried 0.79 of half a W=4 unit (doc/notes/qdac-half-width-diode-units.md).
+     - ``qdac:q2_step`` on the extracted qdac, and ``bank:bank_q_typical_high`` to ``bank:bank_q_low`` for
+       channels 3, 4, 7 and 8 at their q2 codes
+   * - R35
+     - bank_ref can grow to 45,000 um2 of gate.
+     - Minor
+     - The counts above come to 355 unit cells, about 70,000 um2 of gate, 104 of the cells in channel 1.
+       The datasheet gives the area. bank_ref is drawn in the next step.
+     - The datasheet's bank section; bank_ref's drawn area comes with its layout
+   * - R36
+     - The follower's THD at channel 12's own Q code reads 1 to 2 %.
+     - Minor
+     - The THD benches print THD at each channel's own Q code beside the row's figure at the lowest Q code, and
+       the datasheet explains it.
+     - Benches ``thd_a`` to ``thd_d`` (thd_own_pct of every channel)

@@ -362,3 +362,53 @@ def test_dump_layout_missing_gds(tmp_path):
                            str(tmp_path / "absent.gds"), str(tmp_path / "layout.json")], capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "layout.json").exists()
+
+
+def write_bank_case(folder, columns=36):
+    folder.mkdir(parents=True, exist_ok=True)
+    freq = np.geomspace(40, 20e3, 5)
+    rows = []
+    for value in freq:
+        row = []
+        for number in range(1, 13):
+            row += [value, number * 0.1, -number * 0.01]
+        rows.append(" ".join(f"{item:.6e}" for item in row[:columns]))
+    (folder / "trimmed0.txt").write_text("\n".join(rows) + "\n")
+    (folder / "command.log").write_text("".join(f"code_ch{number:02d} = {number + 3}\n" for number in range(1, 13)))
+    return freq
+
+
+def test_read_bank_responses_known(tmp_path):
+    freq = write_bank_case(tmp_path)
+    found, responses, codes = plots.read_bank_responses(tmp_path)
+    assert found == pytest.approx(freq)
+    assert len(responses) == 12
+    assert responses[0][0] == pytest.approx(0.1 - 0.01j)
+    assert responses[11][-1] == pytest.approx(1.2 - 0.12j)
+    assert codes == [number + 3 for number in range(1, 13)]
+
+
+def test_read_bank_responses_rejects(tmp_path):
+    write_bank_case(tmp_path, columns=35)
+    with pytest.raises(plots.PlotError, match="twelve complex outputs"):
+        plots.read_bank_responses(tmp_path)
+    with pytest.raises(plots.PlotError, match="no "):
+        plots.read_bank_responses(tmp_path / "nowhere")
+
+
+def test_bank_run_has_its_own_name():
+    assert plots.BANK_RUN.name == "bank_trim_typical"
+    assert plots.BANK_RUN.command()[2] == "signoff/bank.toml"
+    assert plots.Run("trim", "typical").name == "trim_typical"
+
+
+@pytest.mark.parametrize("text, code, expected", [
+    ("row a, met: 1 (at most 2) at typical\n", 0, True),
+    ("row a, met: 1 (at most 2) at typical\nrow b, missed on the schematic: 3 (at most 2) at typical\n", 1, True),
+    ("row a, not measured: 1 of 1 runs gave no value\n", 1, False),
+    ("trim typical: the command of bench trim exited with 1\nrow a, met: 1\n", 1, False),
+    ("", 1, False),
+    ("row a, missed: 3 (at most 2)\n", 2, False),
+])
+def test_a_missed_row_still_leaves_a_measured_run(text, code, expected):
+    assert plots.measured(text, code) is expected

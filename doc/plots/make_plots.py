@@ -20,7 +20,7 @@ RUN_DIR = Path("build/plots")
 CONFIG = "signoff/channel.toml"
 NOISE_CSV = Path("build/records/noise_density.csv")
 THD_CSV = Path("build/records/thd_sweep.csv")
-DRAWN = ["bpf_core", "fdac", "qdac", "bias_tree", "sf_buf"]
+DRAWN = ["bpf_core", "fdac", "qdac", "bias_tree", "sf_buf", "slice_kick"]
 
 CORNERS = ["typical", "slow_cold", "fast_hot", "slow_cold_caplow", "fast_hot_lowvdd_caphigh"]
 THD_CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -56,17 +56,19 @@ class PlotError(Exception):
 class Run(NamedTuple):
     bench: str
     corner: str
+    config: str = CONFIG
 
     @property
     def name(self):
-        return f"{self.bench}_{self.corner}"
+        prefix = "" if self.config == CONFIG else f"{Path(self.config).stem}_"
+        return f"{prefix}{self.bench}_{self.corner}"
 
     @property
     def out(self):
         return RUN_DIR / self.name
 
     def command(self):
-        return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner]
+        return ["signoff", "sim", self.config, self.bench, "--corner", self.corner]
 
     def full_command(self):
         # the mismatch rows would add 20 samples to some benches, and the plots use the nominal run
@@ -86,9 +88,19 @@ def make_run(run):
     print(f"running {' '.join(run.full_command())}", flush=True)
     done = subprocess.run(run.full_command(), cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if not measured(done.stdout + done.stderr, done.returncode):
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
         raise PlotError(f"'{' '.join(run.full_command())}' exited with {done.returncode}:\n{tail}")
+
+
+def measured(text, returncode):
+    """Whether a signoff sim measured every row: it passed, or it exited 1 only because a row was missed. The bank
+    has rows that stand in signoff/pending, and a missed row still leaves its run's files for a plot."""
+    if returncode == 0:
+        return True
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    return (returncode == 1 and bool(rows) and "exited with" not in text
+            and all(", met" in line or ", missed" in line for line in rows))
 
 
 def make_runs(runs, workers=2):
@@ -465,6 +477,47 @@ def draw_q_response(path):
     save(figure, path, Q_RUN.text())
 
 
+BANK_RUN = Run("trim", "typical", "signoff/bank.toml")
+
+
+def read_bank_responses(folder):
+    """The trimmed bank's twelve responses from the trim bench's wrdata file, and each channel's code."""
+    import numpy as np
+
+    folder = Path(folder)
+    path = folder / "trimmed0.txt"
+    if not path.is_file():
+        raise PlotError(f"no {path}; run {BANK_RUN.text()}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 36:
+        raise PlotError(f"{path}: expected twelve complex outputs, found {data.shape[-1]} columns")
+    freq = data[:, 0]
+    responses = [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(12)]
+    figures = read_figures(folder / "command.log", [f"code_ch{number:02d}" for number in range(1, 13)])
+    return freq, responses, [int(figures[f"code_ch{number:02d}"]) for number in range(1, 13)]
+
+
+def draw_bank_responses(path):
+    import numpy as np
+
+    freq, responses, codes = read_bank_responses(BANK_RUN.folder())
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(7.0, 4.2))
+    figure.subplots_adjust(left=0.1, right=0.97, top=0.92, bottom=0.15)
+    for number, response in enumerate(responses, start=1):
+        axes.semilogx(freq, 20 * np.log10(np.abs(response)), linewidth=1.0,
+                      label=f"{number}: code {codes[number - 1]}")
+    axes.set_xlim(freq[0], freq[-1])
+    axes.set_ylim(-40, 15)
+    log_ticks(axes.xaxis, [50, 100, 200, 500, 1000, 2000, 5000, 10000, 20000])
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|out/in| (dB)")
+    axes.set_title("The twelve channels of the bank at their trimmed codes and own Q codes, typical", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=6, loc="lower center")
+    save(figure, path, BANK_RUN.text())
+
+
 def draw_noise_density(path):
     freq, density = read_noise_density(ROOT / NOISE_CSV)
     plt = pyplot()
@@ -582,6 +635,8 @@ PLOTS = {
                           [], f"{NOISE_CSV}, which `make noise-density` writes"),
     "thd_vs_amplitude": Plot(draw_thd_vs_amplitude, "THD against input amplitude at typical, slow_cold and "
                              "fast_hot, with the 1 % limit", [], f"{THD_CSV}, which `make thd-sweep` writes"),
+    "bank_responses": Plot(draw_bank_responses, "The twelve channels of the bank at their trimmed codes and own Q "
+                           "codes, typical corner", [BANK_RUN], ""),
     "startup": Plot(draw_startup, "The signals out, bp, lp and vcm from the start of the supply ramp, typical "
                     "corner, code 16, Q code 3", [STARTUP_RUN], ""),
 }

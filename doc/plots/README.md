@@ -38,6 +38,12 @@ THD against input amplitude at typical, slow_cold and fast_hot, with the 1 % lim
 
 Made from build/records/thd_sweep.csv, which `make thd-sweep` writes.
 
+## bank_responses.png
+
+The twelve channels of the bank at their trimmed codes and own Q codes, typical corner.
+
+    signoff sim signoff/bank.toml trim --corner typical --samples 0 -j 1 --out build/plots/bank_trim_typical
+
 ## startup.png
 
 The signals out, bp, lp and vcm from the start of the supply ramp, typical corner, code 16, Q code 3.
@@ -73,3 +79,9 @@ Made from build/gds/bias_tree.gds, which `make layout` writes.
 The drawn sf_buf by layer.
 
 Made from build/gds/sf_buf.gds, which `make layout` writes.
+
+## layout_slice_kick.png
+
+The drawn slice_kick by layer.
+
+Made from build/gds/slice_kick.gds, which `make layout` writes.
