@@ -376,10 +376,13 @@ strap with q2 low.
 | in | input | 0.75 V DC | signal, into the wells of the twelve OTA1 input devices |
 | vcm | input | 0.75 V | common mode of every OTA |
 | iref | input | 5 nA into the pin | the one reference current |
-| out1 ... out12 | output | 1.0 to 1.3 V DC | each channel's band-pass output, for 2 pF each |
+| out1 ... out12 | output | 1.02 (channel 1) to 1.20 V (channel 12) DC at typical, 0.87 to 1.36 V over the corners | each channel's band-pass output, for 2 pF each |
 | f4_k ... f0_k | input | CMOS | channel k's frequency code, set by its own trim |
 | q2_k q1_k q0_k | input | CMOS | channel k's Q code, from the table below |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 V | |
+
+The output levels are each out once settled in the start-up bench at code 16 (`signoff run signoff/bank.toml`).
+The follower's current scales with each channel's tail, so a slower channel sits lower.
 
 ### bank_ref
 
