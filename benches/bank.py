@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Bank benches: bpf_bank, or one slice alone on bias_tree and bank_ref, at the corner that signoff sets."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -187,17 +186,10 @@ POWER_STOP, POWER_START = 4e-3, 2e-3
 
 
 def split_deck(corner, codes, body):
-    """The bank deck at these codes with bpf_bank_split in place of bpf_bank and the reference on its own meter."""
-    split, meters = split_bank(BANK_PATH.read_text())
+    """The bank deck at these codes with every instance of bpf_bank and the reference on its own ammeter."""
+    split, meters = channel.split_supply(BANK_PATH.read_text(), "bpf_bank", by_instance=True)
     (corner.folder / "bpf_bank_split.spice").write_text(split)
-    deck = bank_deck(corner, "trimmed", codes, body=body(meters))
-    source_line = f"Iref vdd iref dc {IREF:.6g}"
-    if deck.count(source_line) != 1 or deck.count(" bpf_bank\n") != 1:
-        raise BenchError("the trimmed deck has no single reference source or bank instance to split")
-    deck = deck.replace(source_line, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF}")
-    deck = deck.replace(" bpf_bank\n", " bpf_bank_split\n").replace(
-        f'.include "{BANK_PATH}"', f'.include "{BANK_PATH}"\n.include "bpf_bank_split.spice"')
-    return deck, meters
+    return channel.metered(bank_deck(corner, "trimmed", codes, body=body(meters)), "bpf_bank", BANK_PATH), meters
 
 
 def bench_trim(corner):
@@ -295,29 +287,6 @@ def bench_thd(corner, numbers):
         print(f"code_ch{number:02d} = {code}")
     worst(lowest, "thd_pct", "{:.4f}")
     worst(own, "thd_own_pct", "{:.4f}")
-
-
-def split_bank(text):
-    """bpf_bank as bpf_bank_split, every instance that takes vdd behind its own 0 V ammeter: (text, meters)."""
-    match = re.search(r"(?ims)^\.subckt\s+bpf_bank\s+([^\n]*)\n(.*?)^\.ends", re.sub(r"\n\+", " ", text))
-    if not match:
-        raise BenchError("no subcircuit bpf_bank to split")
-    ports = match[1].split()
-    if "vdd" not in ports:
-        raise BenchError("bpf_bank has no vdd port")
-    lines, meters = [], {}
-    for line in match[2].splitlines():
-        words = line.split()
-        if words and words[0][0].lower() == "x" and "vdd" in words[1:-1]:
-            instance = words[0].lower()
-            meters[instance] = f"vsup_{instance}"
-            lines += [f"{meters[instance]} vdd vdd_{instance} dc 0",
-                      " ".join([words[0]] + [f"vdd_{instance}" if word == "vdd" else word for word in words[1:]])]
-        else:
-            lines.append(line)
-    if not meters:
-        raise BenchError("no instance of bpf_bank takes vdd")
-    return "\n".join([f".subckt bpf_bank_split {' '.join(ports)}", *lines, ".ends bpf_bank_split"]) + "\n", meters
 
 
 ISOLATION_POINTS = np.geomspace(50, 10e3, 48)

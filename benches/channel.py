@@ -250,10 +250,10 @@ def bench_thd(corner):
     print(f"thd_pct = {measure.thd(time[keep], vout[keep], f0):.4f}")
 
 
-def split_supply(channel_text, name="bpf_channel", children=()):
+def split_supply(channel_text, name="bpf_channel", children=(), by_instance=False):
     """The subcircuit name with each block on its own supply node behind a 0 V ammeter, as name_split, and the
     instances of the subcircuits in children switched to their own _split. Returns the subcircuit text and the
-    ammeter of each block instance."""
+    ammeter of each block instance, keyed by the block's cell or, where several share one cell, by instance."""
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", re.sub(r"\n\+", " ", channel_text))
     if not match:
         raise BenchError(f"no subcircuit {name} to split")
@@ -267,9 +267,11 @@ def split_supply(channel_text, name="bpf_channel", children=()):
             block = words[-1].lower()
             if "=" in block:
                 raise BenchError(f"{words[0]} in {name} is a device, not a block, so it has no meter of its own")
+            if by_instance:
+                block = words[0].lower()
             node = f"vdd_{words[0].lower()}"
             meters[block] = f"vsup_{words[0].lower()}"
-            cell = f"{words[-1]}_split" if block in children else words[-1]
+            cell = f"{words[-1]}_split" if words[-1].lower() in children else words[-1]
             lines += [f"{meters[block]} vdd {node} dc 0",
                       " ".join([words[0]] + [node if word == "vdd" else word for word in words[1:-1]] + [cell])]
         else:
@@ -278,6 +280,17 @@ def split_supply(channel_text, name="bpf_channel", children=()):
         raise BenchError(f"no block of {name} takes vdd")
     text = "\n".join([f".subckt {name}_split {' '.join(ports)}", *lines, f".ends {name}_split"]) + "\n"
     return text, meters
+
+
+def metered(deck, cell, path):
+    """A deck with its reference current on its own 0 V ammeter, Vsupref, and its one instance of cell switched to
+    cell_split, which the bench writes to cell_split.spice in its run folder."""
+    source_line = f"Iref vdd iref dc {IREF:g}"
+    if deck.count(source_line) != 1 or deck.count(f" {cell}\n") != 1:
+        raise BenchError(f"the deck has no single reference source or {cell} instance to split")
+    deck = deck.replace(source_line, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF:g}")
+    return deck.replace(f" {cell}\n", f" {cell}_split\n").replace(
+        f'.include "{path}"', f'.include "{path}"\n.include "{cell}_split.spice"')
 
 
 def average_current(time, current, start):
@@ -310,13 +323,7 @@ def bench_power(corner):
         f"wrdata supply.txt i(Vdd) i(Vsupref) {' '.join(probes[block] for block in blocks)}",
         ".endc",
     ])
-    deck = channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body)
-    source_line = f"Iref vdd iref dc {IREF}"
-    if deck.count(source_line) != 1 or deck.count(" bpf_channel\n") != 1:
-        raise BenchError("the power deck has no single reference source or channel instance to split")
-    deck = deck.replace(source_line, f"Vsupref vdd irefsup dc 0\nIref irefsup iref dc {IREF}")
-    deck = deck.replace(" bpf_channel\n", " bpf_channel_split\n").replace(
-        f'.include "{CHANNEL_PATH}"', f'.include "{CHANNEL_PATH}"\n.include "bpf_channel_split.spice"')
+    deck = metered(channel_deck(corner, "power", code, 2, stimulus="dc 0.75", body=body), "bpf_channel", CHANNEL_PATH)
     simulate(corner, "power", deck)
     time, total, reference, *by_block = measure.read_wrdata(wrdata_file(corner, "supply.txt"))
     # ngspice counts a source's current into its positive node, so the supply's own is negative

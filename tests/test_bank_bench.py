@@ -114,7 +114,7 @@ xwires in vss bank_wires
 
 
 def test_split_gives_every_instance_its_meter():
-    text, meters = bench.split_bank(SPLIT_CASE)
+    text, meters = bench.channel.split_supply(SPLIT_CASE, "bpf_bank", by_instance=True)
     assert meters == {"xbias": "vsup_xbias", "xch1": "vsup_xch1", "xch2": "vsup_xch2"}
     lines = text.splitlines()
     assert lines[0] == ".subckt bpf_bank_split in vcm iref vdd vss out1 out2"
@@ -128,7 +128,7 @@ def test_split_gives_every_instance_its_meter():
 ])
 def test_split_refuses_what_it_cannot_split(text, message):
     with pytest.raises(bench.BenchError, match=message):
-        bench.split_bank(text)
+        bench.channel.split_supply(text, "bpf_bank", by_instance=True)
 
 
 # Measurements

@@ -289,3 +289,30 @@ def test_average_current_needs_points_in_the_window():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(channel.BenchError, match="too few points"):
         channel.average_current(time, np.ones_like(time), 0.995e-3)
+
+
+METER_CASE = """* deck
+.include "/cells/bpf_bank.spice"
+Iref vdd iref dc 5e-09
+Xbank in vcm iref vdd 0 out1
++ f4_1 bpf_bank
+.end
+"""
+
+
+def test_metered_deck_moves_the_reference_onto_its_meter():
+    deck = channel.metered(METER_CASE, "bpf_bank", "/cells/bpf_bank.spice")
+    assert "Vsupref vdd irefsup dc 0\nIref irefsup iref dc 5e-09" in deck
+    assert "+ f4_1 bpf_bank_split\n" in deck
+    assert '.include "/cells/bpf_bank.spice"\n.include "bpf_bank_split.spice"' in deck
+
+
+@pytest.mark.parametrize("text", [METER_CASE.replace("5e-09", "6e-09"), METER_CASE + "Xtwo a b bpf_bank\n"])
+def test_metered_deck_needs_one_reference_and_one_instance(text):
+    with pytest.raises(channel.BenchError, match="single reference"):
+        channel.metered(text, "bpf_bank", "/cells/bpf_bank.spice")
+
+
+def test_split_supply_by_instance_keeps_slices_apart():
+    text, meters = channel.split_supply(SPLIT_CASE.replace("second", "first"), by_instance=True)
+    assert meters == {"xone": "vsup_xone", "xtwo": "vsup_xtwo"}
