@@ -244,8 +244,8 @@ make test     # the Python tests, the layout, then signoff run on every configur
 Both draw the six blocks first (`make layout` writes build/gds/ with the klayout module of `$PYTHON_EXE`).
 `make test` runs core, fdac, qdac, bias_tree, sf_buf, slice_kick, channel and junction in that order, with the
 bank (signoff/bank.toml) beside them on three cores, and prints the bank's log and signoff/pending at the end.
-`.ci/run` calls `make test` and prints its wall time. On a clean clone with 8 cores and 24 GB it took 2258 s,
-almost all of it the bank's 2252 s, because each bank netlist takes about 4.5 GB in ngspice and the bank
+`.ci/run` calls `make test` and prints its wall time. On a clean clone with 8 cores and 24 GB it took 2070 s,
+almost all of it the bank's 2063 s, because each bank netlist takes about 4.5 GB in ngspice and the bank
 therefore runs on four cores. Other targets run corner sets while designing: `make slow`,
 `make fast`, `make extremes`, `make mc` (20 mismatch samples of the trim and the DAC), `make blocks` (the block
 benches) and `make crossings` (every block deck and the trim, reach, q, thd, startup and stability benches at the
