@@ -42,7 +42,7 @@ model/ with its parameters taken from block simulations at the same corner.
 | Reference current | 5 nA |
 | Source impedance on in and vcm | 100 kOhm (the benches' value) |
 | Load on out | 2 pF |
-| Input amplitude | 50 mVpp nominal; THD stays under 1 % up to 200 mVpp |
+| Input amplitude | 50 mVpp nominal; THD stays under 1 % up to 200 mVpp at Q code 0, and at higher Q codes it passes 1 % below 200 mVpp |
 
 ## Typical performance
 
@@ -251,8 +251,8 @@ noise power, the input pairs 22 % and the mirrors 6 %.
 ![THD against amplitude](plots/thd_vs_amplitude.png)
 
 THD at Q code 0 against input amplitude (`make thd-sweep`, run before the bank's block changes). It stays under
-1 % up to 200 mVpp at every corner swept (0.93 % at fast_hot), so the 1 % point lies just beyond the sweep. With 162 uVrms of noise that gives a
-dynamic range of more than 52 dB (70.7 mVrms at 200 mVpp against 0.162 mVrms).
+1 % up to 200 mVpp at every corner swept (0.93 % at fast_hot), so the 1 % point lies just beyond the sweep. The noise row's
+162 uVrms is at Q code 2, where THD passes 1 % below 200 mVpp, so the two figures give no dynamic range.
 
 ![Start-up](plots/startup.png)
 
