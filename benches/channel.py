@@ -110,11 +110,7 @@ def simulate(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran out of time on {path}") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     faults = NGSPICE_FAULT.findall(text)
