@@ -12,9 +12,11 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := bpf_core fdac qdac bias_tree sf_buf slice_kick
 # every drawn block on its own, then the channel and the junction condition
 CONFIGS := $(LAYOUT_CELLS:bpf_core=core) channel junction
-# The bank runs beside them on four cores, since each of its netlists takes about 4.5 GB in ngspice
+# The bank runs beside them on four cores, since each of its whole-bank netlists takes about 4.5 GB in ngspice.
+# The bank's THD, whose decks hold one slice and take under 1 GB each, runs after both on every core.
 BANK_JOBS := 4
 OTHER_JOBS := 4
+THD_JOBS := $(shell nproc)
 
 .PHONY: typical slow fast extremes mc crossings mc200 thd-sweep noise-density overload blocks layout test setup \
 	trim-table bank bank-tables plots clean
@@ -96,10 +98,12 @@ trim-table: setup
 	$(PYTHON) model/make_trim_table.py
 
 # The bank of twelve at the typical corner, and each channel's trim table from the bank at all 32 codes
-BANK_BENCHES := trim trimmed dac_ch01 dac_ch12 thd_a thd_b thd_c thd_d startup
+BANK_BENCHES := trim trimmed noise dac_ch01 dac_ch12 startup
+BANK_THD_BENCHES := thd_a thd_b thd_c thd_d
 
 bank: setup layout
 	@for bench in $(BANK_BENCHES); do $(SIGNOFF) sim signoff/bank.toml $$bench --corner typical -j 1 || exit 1; done
+	@for bench in $(BANK_THD_BENCHES); do $(SIGNOFF) sim signoff/bank_thd.toml $$bench --corner typical -j 1 || exit 1; done
 
 bank-tables: setup layout
 	$(PYTHON) model/make_trim_table.py --bank
@@ -116,6 +120,7 @@ test: setup layout
 	    echo "bank wall time: $$(( $$(date +%s) - start )) s"; exit $$code; } > build/bank_run.log 2>&1 & bank=$$!; \
 	  for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j $(OTHER_JOBS) || status=1; done; \
 	  wait $$bank || status=1; cat build/bank_run.log; \
+	  $(SIGNOFF) run signoff/bank_thd.toml -j $(THD_JOBS) || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 setup:

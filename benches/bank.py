@@ -44,9 +44,17 @@ def alter_codes(codes, vdd):
     return lines
 
 
-def bank_deck(corner, title, codes, alone=None, stimulus="dc 0.75 ac 1", body="", ramp=None):
+# KLU solves the whole bank's AC sweeps and operating points about 2.5 times as fast as the default solver, to
+# the same figures (5e-5 of each response at typical), but ngspice runs no .noise under it
+SOLVERS = ("klu", "sparse")
+
+
+def bank_deck(corner, title, codes, alone=None, stimulus="dc 0.75 ac 1", body="", ramp=None, solver="klu"):
     """The whole bank, or channel `alone` by itself on bias_tree, bank_ref and the bank's wiring, between 100 kOhm
-    sources with 2 pF on every out. codes maps each channel in the deck to (code, Q code)."""
+    sources with 2 pF on every out. codes maps each channel in the deck to (code, Q code); a deck with a .noise
+    analysis takes solver "sparse"."""
+    if solver not in SOLVERS:
+        raise BenchError(f"no such solver {solver!r}")
     numbers = NUMBERS if alone is None else (alone,)
     if sorted(codes) != sorted(numbers):
         raise BenchError(f"codes given for channels {sorted(codes)}, the deck holds {list(numbers)}")
@@ -62,6 +70,7 @@ def bank_deck(corner, title, codes, alone=None, stimulus="dc 0.75 ac 1", body=""
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{BANK_PATH}"',
+        f".option {solver}",
         f"Vdd vdd 0 {source(corner.vdd)}",
         f"Iref vdd iref {source(IREF)}",
         f"Vin src 0 {stimulus}",
@@ -147,8 +156,8 @@ def bench_table(corner):
             print(f"f0_ch{number:02d}_k{code:02d} = {measure.peak(*responses[code][number])[0]:.4f}")
 
 
-def readings(corner, report=True):
-    """Every channel at codes 0, 16 and 31: the readings at code 16, and where asked reach and centring printed."""
+def readings(corner):
+    """Every channel at codes 0, 16 and 31, with reach and centring printed: the readings at code 16."""
     low, middle, high = ac_responses(corner, "readings", [own_codes(code) for code in (0, trim.REFERENCE_CODE, 31)])
     reach_low, reach_high, centring, found = {}, {}, {}, {}
     for number in NUMBERS:
@@ -157,18 +166,21 @@ def readings(corner, report=True):
         reach_low[number] = measure.peak(*low[number])[0] / centre
         reach_high[number] = measure.peak(*high[number])[0] / centre
         centring[number] = 100 * (found[number] / centre - 1)
-    if report:
-        worst(reach_low, "reach_low", "{:.4f}")
-        worst(reach_high, "reach_high", "{:.4f}")
-        worst(centring, "centring_pct")
+    worst(reach_low, "reach_low", "{:.4f}")
+    worst(reach_high, "reach_high", "{:.4f}")
+    worst(centring, "centring_pct")
     return found
 
 
-def trimmed_body(meters):
-    """.control lines of the trimmed bank: a .noise sweep at each out, its AC sweep, and a short quiet transient
-    from the operating point with every instance's supply current."""
+def trimmed_codes(corner):
+    """The bank's trim from one AC reading of every channel at code 16."""
+    middle, = ac_responses(corner, "reading16", [own_codes(trim.REFERENCE_CODE)])
+    return pick_codes({number: measure.peak(*middle[number])[0] for number in NUMBERS})
+
+
+def noise_body():
+    """.control lines of the noise deck: a .noise sweep at each out, then the AC sweep that refers it to the input."""
     outs = " ".join(f"v(out{number})" for number in NUMBERS)
-    branches = " ".join(f"v.xbank.{meters[name]}#branch" for name in sorted(meters))
     lines = [".control"]
     # The noise sweeps come first, because a save list ahead of them leaves .noise nothing to write.
     for index, number in enumerate(NUMBERS):
@@ -176,9 +188,27 @@ def trimmed_body(meters):
         lines += [f"noise v(out{number}) Vin dec 100 {0.6 * centre:.4g} {1.65 * centre:.4g}",
                   f"setplot noise{2 * index + 1}",
                   f"wrdata noise{number}.txt onoise_spectrum"]
-    lines += [f"save {outs} vdd#branch vsupref#branch {branches}", BANK_SWEEP, f"wrdata trimmed.txt {outs}",
-              f"tran 20u {POWER_STOP} 0 20u", f"wrdata supply.txt i(Vdd) i(Vsupref) {branches}", ".endc"]
+    lines += [f"save {outs}", BANK_SWEEP, f"wrdata noise_ac.txt {outs}", ".endc"]
     return "\n".join(lines)
+
+
+def trimmed_body(meters):
+    """.control lines of the trimmed bank: its AC sweep, and a short quiet transient from the operating point with
+    every instance's supply current."""
+    outs = " ".join(f"v(out{number})" for number in NUMBERS)
+    branches = " ".join(f"v.xbank.{meters[name]}#branch" for name in sorted(meters))
+    lines = [".control", f"save {outs} vdd#branch vsupref#branch {branches}", BANK_SWEEP,
+             f"wrdata trimmed.txt {outs}", f"tran 20u {POWER_STOP} 0 20u",
+             f"wrdata supply.txt i(Vdd) i(Vsupref) {branches}", ".endc"]
+    return "\n".join(lines)
+
+
+def bank_outputs(corner, name):
+    """The twelve complex responses that a deck wrote to name, by channel."""
+    freq, *outs = measure.read_wrdata(wrdata_file(corner, name), complex=True)
+    if len(outs) != len(NUMBERS):
+        raise BenchError(f"{name} holds {len(outs)} outputs, not {len(NUMBERS)}")
+    return dict(zip(NUMBERS, ((freq, h) for h in outs)))
 
 
 # The transient starts from the operating point that the AC sweep used, so a few milliseconds show the idle current
@@ -210,18 +240,12 @@ def bench_trim(corner):
     worst(q_errors, "q_error_pct")
 
 
-def bench_trimmed(corner):
-    """The trimmed bank's input noise and supply current by block and channel, and each channel against its slice
-    alone on bias_tree and bank_ref at the same codes (isolation)."""
-    codes = pick_codes(readings(corner, report=False))
-    deck, meters = split_deck(corner, codes, trimmed_body)
-    simulate(corner, "trimmed", deck)
-    freq, *outs = measure.read_wrdata(wrdata_file(corner, "trimmed.txt"), complex=True)
-    if len(outs) != len(NUMBERS):
-        raise BenchError(f"trimmed.txt holds {len(outs)} outputs, not {len(NUMBERS)}")
-    response = dict(zip(NUMBERS, ((freq, h) for h in outs)))
-
-    # noise over 0.629 to 1.593 of each centre, referred to the input by the gain at the peak
+def bench_noise(corner):
+    """The trimmed bank's input noise, 0.629 to 1.593 of each centre, referred to the input by the gain at the peak
+    of the same deck."""
+    codes = trimmed_codes(corner)
+    simulate(corner, "noise", bank_deck(corner, "noise", codes, body=noise_body(), solver="sparse"))
+    response = bank_outputs(corner, "noise_ac.txt")
     noise = {}
     for number in NUMBERS:
         centre = bank.channel(number).centre_hz
@@ -229,6 +253,15 @@ def bench_trimmed(corner):
         nfreq, density = measure.read_wrdata(wrdata_file(corner, f"noise{number}.txt"))
         noise[number] = 1e6 * measure.noise_vin(nfreq, density, gain, 0.629 * centre, 1.593 * centre)
     worst(noise, "vin_uvrms", "{:.2f}")
+
+
+def bench_trimmed(corner):
+    """The trimmed bank's supply current by block and channel, and each channel against its slice alone on
+    bias_tree and bank_ref at the same codes (isolation)."""
+    codes = trimmed_codes(corner)
+    deck, meters = split_deck(corner, codes, trimmed_body)
+    simulate(corner, "trimmed", deck)
+    response = bank_outputs(corner, "trimmed.txt")
 
     # supply current
     time, total, reference, *by_instance = measure.read_wrdata(wrdata_file(corner, "supply.txt"))
@@ -353,6 +386,7 @@ BENCHES = {
     "table": bench_table,
     "trim": bench_trim,
     "trimmed": bench_trimmed,
+    "noise": bench_noise,
     "thd_a": lambda corner: bench_thd(corner, (1, 2, 3)),
     "thd_b": lambda corner: bench_thd(corner, (4, 5, 6)),
     "thd_c": lambda corner: bench_thd(corner, (7, 8, 9)),

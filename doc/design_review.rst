@@ -6,7 +6,7 @@ failing case against the plan and the kit. The table keeps the case, its severit
 and the row, bench or test that now covers it. Rows named as ``channel:ROW`` are rows of
 ``signoff/channel.toml`` (the locked ones come from ``signoff/channel.limits.toml``), and benches are those
 of the same file. R27 to R36 came from the review of the bank of twelve channels, and their rows,
-``bank:ROW``, are the project's own in ``signoff/bank.toml``.
+``bank:ROW`` and ``bank_thd:ROW``, are the project's own in ``signoff/bank.toml`` and ``signoff/bank_thd.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ of the same file. R27 to R36 came from the review of the bank of twelve channels
      - THD on the whole bank costs about two CPU-hours a run.
      - Serious
      - THD runs each channel alone on bias_tree, bank_ref and its slice, three channels a bench.
-     - ``bank:bank_thd_channels_1_to_3`` to ``bank:bank_thd_channels_10_to_12`` (benches ``thd_a`` to
+     - ``bank_thd:bank_thd_channels_1_to_3`` to ``bank_thd:bank_thd_channels_10_to_12`` (benches ``thd_a`` to
        ``thd_d``) and the wall time that ``.ci/run`` prints
    * - R32
      - The isolation reference would run at channel 6's current if it were bpf_channel.
@@ -296,4 +296,4 @@ of the same file. R27 to R36 came from the review of the bank of twelve channels
      - Minor
      - The THD benches print THD at each channel's own Q code beside the row's figure at the lowest Q code, and
        the datasheet explains it.
-     - Benches ``thd_a`` to ``thd_d`` (thd_own_pct of every channel)
+     - Benches ``thd_a`` to ``thd_d`` of ``signoff/bank_thd.toml`` (thd_own_pct of every channel)

@@ -92,6 +92,54 @@ def test_deck_refuses_codes_for_other_channels(tmp_path):
         bench.bank_deck(corner(tmp_path), "t", {1: (16, 1)})
 
 
+def test_deck_names_its_solver(tmp_path):
+    assert ".option klu\n" in bench.bank_deck(corner(tmp_path), "t", bench.own_codes(16))
+    sparse = bench.bank_deck(corner(tmp_path), "t", {4: (16, 6)}, alone=4, solver="sparse")
+    assert ".option sparse\n" in sparse and "klu" not in sparse
+    with pytest.raises(bench.BenchError, match="no such solver"):
+        bench.bank_deck(corner(tmp_path), "t", bench.own_codes(16), solver="nosolver")
+
+
+def test_noise_body_runs_every_noise_sweep_before_its_save_line():
+    lines = bench.noise_body().splitlines()
+    noise = [index for index, line in enumerate(lines) if line.startswith("noise v(out")]
+    save = next(index for index, line in enumerate(lines) if line.startswith("save "))
+    assert len(noise) == 12 and max(noise) < save
+    assert "noise v(out1) Vin dec 100 75 206.2" in lines
+    # each .noise run makes two plots, so channel k's spectrum is in plot noise(2k-1)
+    assert lines[lines.index("noise v(out12) Vin dec 100 3454 9497") + 1] == "setplot noise23"
+    assert lines[-2] == "wrdata noise_ac.txt " + " ".join(f"v(out{n})" for n in range(1, 13))
+
+
+def test_trimmed_body_runs_no_noise():
+    body = bench.trimmed_body({"xbias": "vsup_xbias", "xch1": "vsup_xch1"})
+    assert "noise" not in body
+    assert "v.xbank.vsup_xbias#branch v.xbank.vsup_xch1#branch" in body
+
+
+def write_outputs(path, count):
+    freq = np.geomspace(40, 20e3, 5)
+    columns = []
+    for number in range(count):
+        columns += [freq, np.full(5, number + 1.0), np.full(5, -0.5)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_bank_outputs_reads_each_channel_in_order(tmp_path):
+    write_outputs(tmp_path / "twelve.txt", 12)
+    outputs = bench.bank_outputs(corner(tmp_path), "twelve.txt")
+    assert sorted(outputs) == list(range(1, 13))
+    assert outputs[1][1][0] == pytest.approx(1 - 0.5j) and outputs[12][1][-1] == pytest.approx(12 - 0.5j)
+
+
+def test_bank_outputs_refuse_a_short_or_missing_file(tmp_path):
+    write_outputs(tmp_path / "eleven.txt", 11)
+    with pytest.raises(bench.BenchError, match="11 outputs"):
+        bench.bank_outputs(corner(tmp_path), "eleven.txt")
+    with pytest.raises(bench.BenchError, match="wrote no"):
+        bench.bank_outputs(corner(tmp_path), "none.txt")
+
+
 def test_ramp_deck_ramps_the_supply_and_the_high_pins(tmp_path):
     deck = bench.bank_deck(corner(tmp_path), "t", bench.own_codes(16), ramp=1e-4)
     assert "Vdd vdd 0 pwl(0 0 0.0001 1.8)" in deck

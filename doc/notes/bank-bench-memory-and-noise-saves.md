@@ -14,6 +14,7 @@ vectors small, written ahead of the .noise sweeps, also left those sweeps nothin
 
 ## Fix
 
-Every bank deck saves only the outputs and currents that its bench reads, and the trimmed deck runs its .noise
+Every bank deck saves only the outputs and currents that its bench reads, and the noise deck runs its .noise
 sweeps before its save line. CI runs signoff/bank.toml on four cores beside the other configurations on four
-(Makefile, BANK_JOBS and OTHER_JOBS), which peaks near 20 GB.
+(Makefile, BANK_JOBS and OTHER_JOBS), which peaks near 20 GB. The bank's THD benches, whose decks hold one slice,
+are in signoff/bank_thd.toml and run on the other four cores after the channel.
