@@ -139,9 +139,10 @@ and one slice on the full strap, so every row of the specification above is judg
       +-------------------------+
 ```
 
-The table is from one run of `signoff run signoff/bank.toml` over its five corners (every block extracted,
-bank_ref from its schematic), with noise over 0.629 to 1.593 of each centre at the channel's Q code, THD of each
-channel alone at 50 mVpp, and each slice's own supply current at typical. The bank draws 761.1 nA (1370 nW) at
+The table is from one run of `signoff run signoff/bank.toml` over its five corners and one of `signoff run
+signoff/bank_thd.toml` (every block extracted, bank_ref from its schematic), with noise over 0.629 to 1.593 of
+each centre at the channel's Q code, THD of each channel alone at 50 mVpp at typical from the second, and each
+slice's own supply current at typical. The bank draws 761.1 nA (1370 nW) at
 typical and at most 890.8 nA at any corner, each channel's gain in the bank stays within 0.006 dB of its slice
 alone, and every channel starts within its 10 ms or ten periods. doc/datasheet.md gives the pins, the Q codes,
 bank_ref, the power by block and every row.
@@ -157,9 +158,9 @@ bank_ref, the power by block and every row.
 | 7 | 1306 Hz | 1323.9 Hz (code 16) | 1323.9 Hz (typical) | 2.98 (3.29) | 190 uVrms | 0.67 %, 1.96 % | 38.5 nA |
 | 8 | 1768 Hz | 1783.8 Hz (code 16) | 1750.3 Hz (slow_cold_caplow) | 3.72 (3.36) | 174 uVrms | 0.65 %, 2.44 % | 51.2 nA |
 | 9 | 2381 Hz | 2384.6 Hz (code 16) | 2349.2 Hz (slow_cold) | 3.72 (3.40) | 175 uVrms | 0.62 %, 2.33 % | 70.0 nA |
-| 10 | 3199 Hz | 3230.2 Hz (code 16) | 3239.9 Hz (slow_cold_caplow) | 3.71 (3.42) | 178 uVrms | nan %, nan % | 97.5 nA |
-| 11 | 4293 Hz | 4273.9 Hz (code 16) | 4243.3 Hz (fast_hot) | 3.70 (3.43) | 180 uVrms | nan %, nan % | 132.5 nA |
-| 12 | 5756 Hz | 5699.0 Hz (code 16) | 5699.0 Hz (typical) | 3.70 (3.44) | 184 uVrms | nan %, nan % | 181.8 nA |
+| 10 | 3199 Hz | 3230.2 Hz (code 16) | 3239.9 Hz (slow_cold_caplow) | 3.71 (3.42) | 178 uVrms | 0.59 %, 2.20 % | 97.5 nA |
+| 11 | 4293 Hz | 4273.9 Hz (code 16) | 4243.3 Hz (fast_hot) | 3.70 (3.43) | 180 uVrms | 0.56 %, 2.07 % | 132.5 nA |
+| 12 | 5756 Hz | 5699.0 Hz (code 16) | 5699.0 Hz (typical) | 3.70 (3.44) | 184 uVrms | 0.52 %, 1.93 % | 181.8 nA |
 
 Five of the bank's project rows are missed and stand in signoff/pending, each with its attempts in doc/attempts/.
 Channel 1's fine stage runs at about 2 pA an s cell, where fdac's step across a coarse boundary almost vanishes
@@ -242,11 +243,12 @@ make test     # the Python tests, the layout, then signoff run on every configur
 ```
 
 Both draw the six blocks first (`make layout` writes build/gds/ with the klayout module of `$PYTHON_EXE`).
-`make test` runs core, fdac, qdac, bias_tree, sf_buf, slice_kick, channel and junction in that order, with the
-bank (signoff/bank.toml) beside them on three cores, and prints the bank's log and signoff/pending at the end.
-`.ci/run` calls `make test` and prints its wall time. On a clean clone with 8 cores and 24 GB it took 2070 s,
-almost all of it the bank's 2063 s, because each bank netlist takes about 4.5 GB in ngspice and the bank
-therefore runs on four cores. Other targets run corner sets while designing: `make slow`,
+`make test` runs core, fdac, qdac, bias_tree, sf_buf, slice_kick, channel and junction in that order on four
+cores, with the bank (signoff/bank.toml) beside them on the other four, since each whole-bank netlist takes about
+4.5 GB in ngspice. It then prints the bank's log, runs the bank's THD (signoff/bank_thd.toml, one slice a deck)
+on every core, and prints signoff/pending. `.ci/run` calls `make test` and prints its wall time. On a clean clone
+with eight 2.0 GHz Xeon cores and 24 GB it took 4936 s: 3373 s for the bank beside the others, then 1542 s for
+the bank's THD (doc/notes/bank-ci-time.md). Other targets run corner sets while designing: `make slow`,
 `make fast`, `make extremes`, `make mc` (20 mismatch samples of the trim and the DAC), `make blocks` (the block
 benches) and `make crossings` (every block deck and the trim, reach, q, thd, startup and stability benches at the
 ten crossing corners of benches/crossings.toml, outside CI). `make trim-table` writes the trim procedure's ratio

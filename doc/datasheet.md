@@ -398,11 +398,12 @@ bank_wires (cells/bpf_bank.spice), and signoff's note in every bank run says so.
 
 ### Channels
 
-Every figure in this table is from one run of `signoff run signoff/bank.toml` on the extracted blocks with
-bank_ref from its schematic. Typical is tt, 1.80 V, 37 C, and the worst trimmed f0 is the one furthest from the
-centre over the five corners. Noise is input-referred over 0.629 to 1.593 of the centre at the channel's Q code,
-THD is for 50 mVpp at the centre with the channel alone on bias_tree and bank_ref, at the lowest Q code and at
-its own, and the current is the slice's own supply current.
+Every figure in this table is from one run of `signoff run signoff/bank.toml` and, for THD, one of `signoff run
+signoff/bank_thd.toml`, on the extracted blocks with bank_ref from its schematic. Typical is tt, 1.80 V, 37 C,
+and the worst trimmed f0 is the one furthest from the centre over the five corners. Noise is input-referred over
+0.629 to 1.593 of the centre at the channel's Q code, THD is for 50 mVpp at the centre at typical with the
+channel alone on bias_tree and bank_ref, at the lowest Q code and at its own, and the current is the slice's own
+supply current.
 
 | Channel | Centre | C | Q code | bank_ref leg, cells | f0 at code 16 | Trimmed f0, typical | Trimmed f0, worst (where) | Q (Table 3.1) | Noise | THD, lowest and own Q code | Current |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -415,9 +416,9 @@ its own, and the current is the slice's own supply current.
 | 7 | 1306 Hz | half | 110 | 2, 27 | 1323.9 Hz | 1323.9 Hz (code 16) | 1323.9 Hz (typical) | 2.98 (3.29) | 190 uVrms | 0.67 %, 1.96 % | 38.5 nA |
 | 8 | 1768 Hz | half | 011 | 3, 29 | 1783.8 Hz | 1783.8 Hz (code 16) | 1750.3 Hz (slow_cold_caplow) | 3.72 (3.36) | 174 uVrms | 0.65 %, 2.44 % | 51.2 nA |
 | 9 | 2381 Hz | half | 011 | 2, 14 | 2384.6 Hz | 2384.6 Hz (code 16) | 2349.2 Hz (slow_cold) | 3.72 (3.40) | 175 uVrms | 0.62 %, 2.33 % | 70.0 nA |
-| 10 | 3199 Hz | half | 011 | 2, 10 | 3230.2 Hz | 3230.2 Hz (code 16) | 3239.9 Hz (slow_cold_caplow) | 3.71 (3.42) | 178 uVrms | nan %, nan % | 97.5 nA |
-| 11 | 4293 Hz | half | 011 | 3, 11 | 4273.9 Hz | 4273.9 Hz (code 16) | 4243.3 Hz (fast_hot) | 3.70 (3.43) | 180 uVrms | nan %, nan % | 132.5 nA |
-| 12 | 5756 Hz | half | 011 | 3, 8 | 5699.0 Hz | 5699.0 Hz (code 16) | 5699.0 Hz (typical) | 3.70 (3.44) | 184 uVrms | nan %, nan % | 181.8 nA |
+| 10 | 3199 Hz | half | 011 | 2, 10 | 3230.2 Hz | 3230.2 Hz (code 16) | 3239.9 Hz (slow_cold_caplow) | 3.71 (3.42) | 178 uVrms | 0.59 %, 2.20 % | 97.5 nA |
+| 11 | 4293 Hz | half | 011 | 3, 11 | 4273.9 Hz | 4273.9 Hz (code 16) | 4243.3 Hz (fast_hot) | 3.70 (3.43) | 180 uVrms | 0.56 %, 2.07 % | 132.5 nA |
+| 12 | 5756 Hz | half | 011 | 3, 8 | 5699.0 Hz | 5699.0 Hz (code 16) | 5699.0 Hz (typical) | 3.70 (3.44) | 184 uVrms | 0.52 %, 1.93 % | 181.8 nA |
 
 Channel k's trim reads f0 at code 16 and picks the code from its own table toward its own centre, for example
 `python3 -m model.trim 132.8 --channel 1` prints code 13. Each table holds the ratios f0(k)/f0(16) of that
@@ -437,23 +438,23 @@ up to 5.8 kHz, so THD there reads 1.93 to 2.44 % at typical. The follower is not
 
 ### Rows
 
-These rows are the project's own, in signoff/bank.toml, and are not locked. A row that prints per channel prints
-all twelve and its worst, and the table gives the worst.
+These rows are the project's own, in signoff/bank.toml and signoff/bank_thd.toml, and are not locked. A row that
+prints per channel prints all twelve and its worst, and the table gives the worst.
 
-The table is signoff's spec/table.md of that run, as it is.
+The tables are signoff's spec/table.md of those two runs, as they are: bank.toml's, then bank_thd.toml's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Untrimmed f0 at code 0 over the centre, highest channel | at most 0.912 | 0.9412 |  | fast_hot | 0.6321 | 0.9412 | missed on the schematic |
 | Untrimmed f0 at code 31 over the centre, lowest channel | at least 1.101 | 1.2054 |  | fast_hot_lowvdd_caphigh | 1.2054 | 1.6738 | met on the schematic |
-| f0 at code 16 against the centre, highest channel, typical | at most 2 | 6.236 | % | typical | 6.236 | 6.236 | missed on the schematic |
+| f0 at code 16 against the centre, highest channel, typical | at most 2 | 6.235 | % | typical | 6.235 | 6.235 | missed on the schematic |
 | f0 at code 16 against the centre, lowest channel, typical | at least -2 | -0.991 | % | typical | -0.991 | -0.991 | met on the schematic |
 | Channels whose reading at code 16 the trim refuses | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Trimmed f0 against the centre, highest channel | at most 4 | 1.371 | % | typical | 0.843 | 1.371 | met on the schematic |
+| Trimmed f0 against the centre, highest channel | at most 4 | 1.372 | % | typical | 0.843 | 1.372 | met on the schematic |
 | Trimmed f0 against the centre, lowest channel | at least -4 | -2.098 | % | fast_hot_lowvdd_caphigh | -2.098 | -0.99 | met on the schematic |
 | Q at each channel's Q code against Table 3.1, highest channel, typical | at most 10 | 10.578 | % | typical | 10.578 | 10.578 | missed on the schematic |
 | Q at each channel's Q code against Table 3.1, lowest channel, typical | at least -10 | -9.314 | % | typical | -9.314 | -9.314 | met on the schematic |
-| Q at each channel's Q code against Table 3.1, highest channel | at most 15 | 16.244 | % | fast_hot | 4.13 | 16.244 | missed on the schematic |
+| Q at each channel's Q code against Table 3.1, highest channel | at most 15 | 16.244 | % | fast_hot | 4.131 | 16.244 | missed on the schematic |
 | Q at each channel's Q code against Table 3.1, lowest channel | at least -15 | -13.182 | % | slow_cold | -13.182 | -6.079 | met on the schematic |
 | Largest DAC step, fed from channel 1's vnref | at most 5 | 3.6937 | % | slow_cold | 3.2003 | 3.6937 | met on the schematic |
 | Smallest DAC step, fed from channel 1's vnref | at least 0 | 0.14391 | % | typical | 0.14391 | 2.2589 | met on the schematic |
@@ -464,15 +465,18 @@ The table is signoff's spec/table.md of that run, as it is.
 | Smallest step across a coarse boundary, channel 12's vnref | at least 1.5 | 2.3251 | % | fast_hot_lowvdd_caphigh | 2.3251 | 2.6459 | met on the schematic |
 | Largest step across a coarse boundary, channel 12's vnref | at most 4.5 | 3.3885 | % | slow_cold | 3.1286 | 3.3885 | met on the schematic |
 | Input noise, 0.629 to 1.593 of the centre, trimmed, own Q code, noisiest channel | at most 300 | 206.15 | uVrms | fast_hot | 175.43 | 206.15 | met on the schematic |
-| THD alone at 50 mVpp at the centre, lowest Q code, channels 1 to 3 | at most 1 | 0.1707 | % | fast_hot | 0.1153 | 0.1707 | met on the schematic |
-| THD alone at 50 mVpp at the centre, lowest Q code, channels 4 to 6 | at most 1 | 0.1684 | % | fast_hot | 0.1089 | 0.1684 | met on the schematic |
-| THD alone at 50 mVpp at the centre, lowest Q code, channels 7 to 9 | at most 1 | 0.7759 | % | fast_hot | 0.5675 | 0.7759 | met on the schematic |
-| THD alone at 50 mVpp at the centre, lowest Q code, channels 10 to 12 | at most 1 | 0.7087 | % | fast_hot | 0.4449 | 0.7087 | met on the schematic |
 | Bank power, trimmed codes, each channel's Q code | at most 1500 | 1370 | nW | typical | 1370 | 1370 | met on the schematic |
 | Bank supply current, trimmed codes, each channel's Q code | at most 900 | 890.83 | nA | fast_hot_lowvdd_caphigh | 649.94 | 890.83 | met on the schematic |
 | Gain in the bank against the slice alone, within 30 dB of its peak, worst channel | at most 0.5 | 0.006 | dB | typical | 0.005 | 0.006 | met on the schematic |
-| Start-up of out, bp and lp over 10 ms or ten periods of the centre, slowest channel | at most 1 | 0.9539 |  | fast_hot_lowvdd_caphigh | 0.7743 | 0.9539 | met on the schematic |
+| Start-up of out, bp and lp over 10 ms or ten periods of the centre, slowest channel | at most 1 | 0.9538 |  | fast_hot_lowvdd_caphigh | 0.7743 | 0.9538 | met on the schematic |
 | bp and lp after power-up, from the common mode, worst channel | at most 100 | 0.72 | mV | fast_hot_lowvdd_caphigh | 0.08 | 0.72 | met on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| THD alone at 50 mVpp at the centre, lowest Q code, channels 1 to 3 | at most 1 | 0.1706 | % | fast_hot | 0.1151 | 0.1706 | met on the schematic |
+| THD alone at 50 mVpp at the centre, lowest Q code, channels 4 to 6 | at most 1 | 0.1685 | % | fast_hot | 0.1089 | 0.1685 | met on the schematic |
+| THD alone at 50 mVpp at the centre, lowest Q code, channels 7 to 9 | at most 1 | 0.7759 | % | fast_hot | 0.5675 | 0.7759 | met on the schematic |
+| THD alone at 50 mVpp at the centre, lowest Q code, channels 10 to 12 | at most 1 | 0.7087 | % | fast_hot | 0.4449 | 0.7087 | met on the schematic |
 
 The five missed rows stand in signoff/pending with their figures, each with its attempts in doc/attempts/.
 

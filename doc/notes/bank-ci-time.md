@@ -35,3 +35,6 @@ took 80 s of load for five iterations, while with 342 of them gmin stepping came
 
 Five of them side by side, beside a run of signoff/channel.toml on four cores, trim then took 283 s, trimmed
 343 s, noise 996 s, startup 498 s and thd_a 664 s.
+
+`.ci/run` on a clean clone on the same machine then took 4,936 s: the bank 3,373 s beside the other
+configurations (its noise bench 15 to 28 minutes a corner), then the bank's THD 1,542 s on eight cores.
