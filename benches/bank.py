@@ -111,13 +111,15 @@ def ac_responses(corner, title, runs, alone=None, sweep=BANK_SWEEP):
         control += [sweep, f"wrdata {title}{index}.txt {' '.join(f'v(out{number})' for number in numbers)}"]
     control += [".endc"]
     simulate(corner, title, bank_deck(corner, title, runs[0], alone, body="\n".join(control)))
-    responses = []
-    for index in range(len(runs)):
-        freq, *outs = measure.read_wrdata(wrdata_file(corner, f"{title}{index}.txt"), complex=True)
-        if len(outs) != len(numbers):
-            raise BenchError(f"{title}{index}.txt holds {len(outs)} outputs, not {len(numbers)}")
-        responses.append({number: (freq, h) for number, h in zip(numbers, outs)})
-    return responses
+    return [bank_outputs(corner, f"{title}{index}.txt", numbers) for index in range(len(runs))]
+
+
+def bank_outputs(corner, name, numbers=NUMBERS):
+    """The complex responses that a deck wrote to name, one for each channel in numbers, by channel."""
+    freq, *outs = measure.read_wrdata(wrdata_file(corner, name), complex=True)
+    if len(outs) != len(numbers):
+        raise BenchError(f"{name} holds {len(outs)} outputs, not {len(numbers)}")
+    return {number: (freq, h) for number, h in zip(numbers, outs)}
 
 
 def pick_codes(readings, alone=None):
@@ -201,14 +203,6 @@ def trimmed_body(meters):
              f"wrdata trimmed.txt {outs}", f"tran 20u {POWER_STOP} 0 20u",
              f"wrdata supply.txt i(Vdd) i(Vsupref) {branches}", ".endc"]
     return "\n".join(lines)
-
-
-def bank_outputs(corner, name):
-    """The twelve complex responses that a deck wrote to name, by channel."""
-    freq, *outs = measure.read_wrdata(wrdata_file(corner, name), complex=True)
-    if len(outs) != len(NUMBERS):
-        raise BenchError(f"{name} holds {len(outs)} outputs, not {len(NUMBERS)}")
-    return dict(zip(NUMBERS, ((freq, h) for h in outs)))
 
 
 # The transient starts from the operating point that the AC sweep used, so a few milliseconds show the idle current

@@ -130,6 +130,10 @@ def test_bank_outputs_reads_each_channel_in_order(tmp_path):
     outputs = bench.bank_outputs(corner(tmp_path), "twelve.txt")
     assert sorted(outputs) == list(range(1, 13))
     assert outputs[1][1][0] == pytest.approx(1 - 0.5j) and outputs[12][1][-1] == pytest.approx(12 - 0.5j)
+    write_outputs(tmp_path / "one.txt", 1)
+    assert list(bench.bank_outputs(corner(tmp_path), "one.txt", (7,))) == [7]
+    with pytest.raises(bench.BenchError, match="12 outputs, not 1"):
+        bench.bank_outputs(corner(tmp_path), "twelve.txt", (7,))
 
 
 def test_bank_outputs_refuse_a_short_or_missing_file(tmp_path):
